@@ -1,0 +1,93 @@
+"""Trim bench: one reading at code 128 and 27 C, the product trim procedure, then VREF
+from -40 to 125 C at the code it chose."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from storb import measure, spice, trim  # noqa: E402
+
+TRIM_TEMP_C = 27
+SWEEP = (-40, 125, 1)
+
+
+def deck(title, body, code, env):
+    return "\n".join([
+        title,
+        spice.netlist_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]),
+        f".include {spice.PROJECT_DIR / 'benches' / 'drive.spice'}",
+        ".control",
+        f"alterparam code = {code}",
+        "reset",
+        body,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+LIVE = """
+let dvbe = 8.617333e-5 * (v(tk) + 273.15) * ln(8)
+let ratio = (v(xdut.xcore.b2) - v(xdut.xcore.b1)) / dvbe
+let margin = min(vecmin(v(vdda) - v(xdut.gate)), vecmin(v(xdut.gate))) - 0.3
+let vmin = vecmin(v(vref))
+let vmax = vecmax(v(vref))
+let rmin = vecmin(ratio)
+let rmax = vecmax(ratio)
+print vmin vmax rmin rmax margin
+"""
+
+
+def live(found, code):
+    centre = 1.200 + (code - 128) * 0.625e-3
+    return (centre - 0.08 < found["vmin"] and found["vmax"] < centre + 0.08
+            and found["rmin"] > 0.5 and found["rmax"] < 1.5 and found["margin"] > 0)
+
+
+def main():
+    env = spice.signoff_env()
+    folder = Path(env["SIGNOFF_DIR"])
+
+    # tester reading at code 128
+    body = f"set temp = {TRIM_TEMP_C}\nop\nlet vref_meas = v(vref)\nprint vref_meas\n" + LIVE
+    log = spice.run(deck("STORB trim reading at code 128", body, 128, env), folder, "trim_reading")
+    found = spice.figures(log, ["vref_meas", "vmin", "vmax", "rmin", "rmax", "margin"])
+    if not live(found, 128):
+        raise spice.SimulationError(f"reading taken from a dead operating point: {found}")
+    vmeas = found["vref_meas"]
+
+    # product procedure, with the committed typical table only
+    table = trim.load_table(trim.DEFAULT_TABLE)
+    constants = trim.load_constants(trim.DEFAULT_CONSTANTS)
+    code, vpred = trim.choose_code(vmeas, table, constants)
+
+    # trimmed part over temperature
+    start, stop, step = SWEEP
+    body = (f"dc temp {start} {stop} {step}\nwrdata vref_temp v(vref)\n" + LIVE)
+    log = spice.run(deck("STORB trimmed VREF over temperature", body, code, env), folder, "trim_sweep")
+    found = spice.figures(log, ["vmin", "vmax", "rmin", "rmax", "margin"])
+    if not live(found, code):
+        raise spice.SimulationError(f"trimmed part not live over temperature: {found}")
+    columns = measure.read_table(folder / "vref_temp")
+    temps, volts = columns[0], columns[1]
+    if len(temps) != (stop - start) // step + 1:
+        raise spice.SimulationError(f"temperature sweep has {len(temps)} points")
+    at_trim = [v for t, v in zip(temps, volts) if abs(t - TRIM_TEMP_C) < 1e-6]
+    if len(at_trim) != 1:
+        raise spice.SimulationError("sweep has no point at 27 C")
+
+    print(f"vref_meas_v = {vmeas:.6f}")
+    print(f"code = {code}")
+    print(f"vref_pred_v = {vpred:.6f}")
+    print(f"vref_v = {at_trim[0]:.6f}")
+    print(f"box_mv = {(max(volts) - min(volts)) * 1000:.4f}")
+    print(f"tc_ppm = {measure.box_tc_ppm(temps, volts):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        sys.exit(1)

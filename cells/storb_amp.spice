@@ -1,0 +1,19 @@
+* storb_amp: mirror load, second stage, Miller compensation
+.subckt storb_amp d1 d2 gate vss
+
+* first-stage load, strong inversion so that its mismatch adds little offset
+xm3 d2 d2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=16 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xm4 d1 d2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=16 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* second stage, weak inversion at 1 uA for the most gm, which sets the positive gain of the global loop
+xm5 gate d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* miller capacitor with nulling resistor
+xcc gate cz sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xrz cz d1 vss sky130_fd_pr__res_high_po_0p69 l=27.5
+
+* wire loads
+cw1 d1 vss 5f
+cw2 d2 vss 5f
+cw3 gate vss 8f
+.ends storb_amp
