@@ -55,6 +55,10 @@ if $dead eq 0
   let gate_margin_mv = $gmw
   print dv_code0_mv dv_code127_mv dv_code128_mv dv_code255_mv
   print dv_mv tail_vsd_mv gate_margin_mv
+
+  * ladder share: codes 0, 128 and 255 should agree when switch resistance is negligible
+  let dv_spread_mv = max(max($dv_0, $dv_128), $dv_255) - min(min($dv_0, $dv_128), $dv_255)
+  print dv_spread_mv
 else
   echo "line: operating point not live at some code, no figures"
 end

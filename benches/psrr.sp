@@ -54,6 +54,10 @@ if $dead eq 0
   print psrr_10hz_code0_db psrr_10hz_code127_db psrr_10hz_code128_db psrr_10hz_code255_db
   print psrr_100khz_code0_db psrr_100khz_code127_db psrr_100khz_code128_db psrr_100khz_code255_db
   print psrr_10hz_db psrr_100khz_db
+
+  * ladder share: codes 0, 128 and 255 should agree when switch resistance is negligible
+  let psrr_10hz_spread_db = max(max($p10_0, $p10_128), $p10_255) - min(min($p10_0, $p10_128), $p10_255)
+  print psrr_10hz_spread_db
 else
   echo "psrr: operating point not live at some code, no figures"
 end

@@ -2,23 +2,24 @@ STORB start-up from a 10 us VDDA ramp
 .include cells/storb_trim.spice
 .include cells/storb.spice
 
-* supplies through their source impedance, VDDD up before the VDDA ramp
+* supplies through their source impedance; VDDD normally up before the VDDA ramp
+.param tvddd=0 tcode=1
 vdda vdda_s 0 pwl(0 0 1u 0 11u {vdd})
 rsa vdda_s vdda 10
-vddd vddd_s 0 pwl(0 0 0.2u {vddd})
+vddd vddd_s 0 pwl(0 0 {tvddd} 0 {tvddd+0.2u} {vddd})
 rsd vddd_s vddd 10
 
-* trim code 128 from VDDD logic, 1 kohm drivers
-vt1 t1 0 0
-vt7 t7 vddd_s 0
-rt0 t1 n0 1k
-rt1 t1 n1 1k
-rt2 t1 n2 1k
-rt3 t1 n3 1k
-rt4 t1 n4 1k
-rt5 t1 n5 1k
-rt6 t1 n6 1k
-rt7 t7 n7 1k
+* trim code 128 from VDDD logic through 1 kohm, stepping to 127 at tcode with 20 ns edges
+vt0 c0 0 pwl(0 0 {tcode} 0 {tcode+20n} {vddd})
+vt7 c7 vddd_s pwl(0 0 {tcode} 0 {tcode+20n} {-vddd})
+rt0 c0 n0 1k
+rt1 c0 n1 1k
+rt2 c0 n2 1k
+rt3 c0 n3 1k
+rt4 c0 n4 1k
+rt5 c0 n5 1k
+rt6 c0 n6 1k
+rt7 c7 n7 1k
 
 btemp tk 0 v=temper
 xdut vdda vddd 0 vref n0 n1 n2 n3 n4 n5 n6 n7 storb
@@ -26,10 +27,11 @@ cload vref 0 2p
 
 .control
 set num_threads=1
+save v(vref) v(vdda) v(xdut.xcore.b2) v(xdut.xcore.b1) v(xdut.gate) v(xdut.tail) v(tk) i(vdda) @m.xdut.xstartup.xmlk4.msky130_fd_pr__pfet_g5v0d10v5[id]
+
+* start-up with VDDD present
 tran 10n 60u
 let ramp_end = 11u
-
-* final value and supply current after settling
 meas tran vfinal avg v(vref) from=55u to=60u
 meas tran idd avg i(vdda) from=55u to=60u
 meas tran sub find v(xdut.xcore.b2) at=58u
@@ -38,35 +40,94 @@ meas tran gate find v(xdut.gate) at=58u
 meas tran vda find v(vdda) at=58u
 meas tran vtail find v(xdut.tail) at=58u
 meas tran tk find v(tk) at=58u
-
-* last exit from the 1% band
+meas tran leak avg @m.xdut.xstartup.xmlk4.msky130_fd_pr__pfet_g5v0d10v5[id] from=55u to=60u
 let err = abs(v(vref) - vfinal) - 0.01 * vfinal
 let t = time
-let n = length(t)
-let k = n - 1
+let k = length(t) - 1
 let tlast = 0
-while k > 0
-  if err[k] > 0
+while k gt 0
+  if err[k] gt 0
     let tlast = t[k]
     break
   end
   let k = k - 1
 end
+let settle = (tlast - ramp_end) * 1e6
+set settle = "$&settle"
 
 * live operating point
 let dvbe = 8.617333e-5 * (tk + 273.15) * ln(8)
 let ratio = (sub - b1) / dvbe
-let margin = min(vda - gate - 0.3, gate - 0.3)
-let vok = (vfinal gt 1.12) and (vfinal lt 1.28)
-let iok = (ratio gt 0.5) and (ratio lt 1.5)
-let gok = margin gt 0
+let margin = min(vda - gate, gate) - 0.3
 echo "live: vref $&vfinal, dvbe ratio $&ratio, gate margin $&margin"
-if vok and iok and gok
-  let t_settle_us = (tlast - ramp_end) * 1e6
-  let vref_v = vfinal
-  let idd_ua = -idd * 1e6
-  let tail_vsd_mv = (vda - vtail) * 1000
+set live = 0
+if (vfinal gt 1.12) and (vfinal lt 1.28) and (ratio gt 0.5) and (ratio lt 1.5) and (margin gt 0)
+  set live = 1
+end
+set vref = "$&vfinal"
+let idd_ua = -idd * 1e6
+set idd = "$&idd_ua"
+let vsd = (vda - vtail) * 1000
+set vsd = "$&vsd"
+let leak_na = leak * 1e9
+set leakna = "$&leak_na"
+
+* VDDA first, VDDD 4 us after the ramp: settling counts from the VDDD edge
+alterparam tvddd = 15u
+reset
+tran 10n 60u
+meas tran vlate avg v(vref) from=55u to=60u
+let err = abs(v(vref) - vlate) - 0.01 * vlate
+let t = time
+let k = length(t) - 1
+let tlast = 0
+while k gt 0
+  if err[k] gt 0
+    let tlast = t[k]
+    break
+  end
+  let k = k - 1
+end
+let late = (tlast - 15.2u) * 1e6
+set late = "$&late"
+set vlate = "$&vlate"
+
+* code step from 128 to 127, every bit moving: the core must not restart
+alterparam tvddd = 0
+alterparam tcode = 30u
+reset
+tran 10n 60u
+meas tran vstep avg v(vref) from=55u to=60u
+meas tran vlow min v(vref) from=30u to=60u
+let err = abs(v(vref) - vstep) - 0.01 * vstep
+let t = time
+let k = length(t) - 1
+let tlast = 0
+while k gt 0
+  if err[k] gt 0
+    let tlast = t[k]
+    break
+  end
+  let k = k - 1
+end
+let stepped = (tlast - 30u) * 1e6
+set stepped = "$&stepped"
+let dip = (vstep - vlow) * 1000
+set dip = "$&dip"
+
+if $live eq 1
+  let vref_v = $vref
+  let t_settle_us = $settle
+  let idd_ua = $idd
+  let tail_vsd_mv = $vsd
+  let t_settle_vddd_late_us = $late
+  let vref_vddd_late_v = $vlate
+  let t_settle_code_step_us = $stepped
+  let code_step_dip_mv = $dip
+  let leak_na = $leakna
   print vref_v t_settle_us idd_ua tail_vsd_mv
+  print t_settle_vddd_late_us vref_vddd_late_v t_settle_code_step_us code_step_dip_mv
+  print leak_na
 else
   echo "startup: operating point not live, no figures"
 end
