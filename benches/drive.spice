@@ -1,3 +1,6 @@
+* sub-mV figures need a tight tolerance: the default reltol leaves steps of 0.2 mV in a DC sweep
+.option reltol=1e-6 vntol=1e-9 abstol=1e-14
+
 * trim code as VDDD logic levels through 1 kohm
 .param code=128
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}

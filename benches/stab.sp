@@ -1,5 +1,6 @@
 STORB loop stability, Tian's method on the local and global loops
 .include cells/storb_trim.spice
+.option reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 * the top level wired by hand with a probe in each loop: the local loop
 * is broken at VREF, the global loop at the mirror input

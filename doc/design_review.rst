@@ -1,0 +1,89 @@
+STORB design review
+===================
+
+The plan was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review found R1 to R8, the second C1 to C4. The table keeps each failing case with its severity, the fix or the reason for none, the run that covers it and its result so far. All results are schematic figures with junction areas and estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C). Runs named ``signoff run`` are ``signoff run signoff/storb.toml``; runs named ``signoff sim`` are single benches at the corners given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 22 18 20
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - result so far
+   * - R1
+     - ngspice extrapolates VBE to NF·EG, so a W0p68 core has V0 near 1.25 V and a trimmed box of 24 to 27 mV.
+     - blocks tc_box, tc_box_mismatch
+     - Every PNP is pnp_05v5_W3p40L3p40. VBE3 is scaled by R3/(R3 + R4) = 0.974.
+     - ``core`` at tt, then ``trim`` at tt (``signoff run``)
+     - Met. V0 = 1.2008 V, core box 4.86 mV (row core_box, at most 5 mV). Trimmed box 24.5 ppm/C (row trim_tc_typical, at most 35).
+   * - R2
+     - At 125 C a single stage cannot lift the follower gate to VREF + VGS, and VREF sits near 0.8 to 1.0 V at ff_hot.
+     - blocks every row at ff_hot
+     - A second stage (M5, NMOS common source loaded by a mirror output) drives the follower gate.
+     - ``line`` over 3.0 to 3.6 V at ss and ff, -40, 27 and 125 C (``signoff sim ... line --corner ss_cold,ff_hot --at temp=-40,27,125``), and at tt
+     - Met. Worst gate-drive margin 207 mV (ss, -40 C). ss at 27 and 125 C: 264 and 358 mV. ff at -40, 27 and 125 C: 267, 323 and 418 mV. tt: 294 mV. Row gate_drive_margin (at least 150 mV) runs at every corner.
+   * - R3
+     - Trim switch Ron follows VDDA through the gate drive and adds to line regulation and PSRR at 10 Hz. Ron also distorts the binary steps.
+     - blocks line_regulation and psrr_10hz
+     - Ladder at the VREF end, wide transmission gates with PMOS wells on VREF, drivers on an RC-filtered VDDA, steps from the ladder's 256-code table.
+     - ``line`` and ``psrr`` at codes 0, 128 and 255 at tt and ss_cold (``signoff run``, rows trim_line_agreement and trim_psrr_agreement)
+     - Line regulation agrees within 0.052 mV at tt and 0.028 mV at ss_cold (met). PSRR at 10 Hz spreads 15.7 dB at tt and 18.8 dB at ss_cold, against 2 dB (open, listed). The closed switches still couple about 0.1 mV/V (80.4 dB at code 128 against 96.1 dB at code 255 at tt), inside the plan's 0.5 mV/V budget and 26 dB clear of the 54 dB row.
+   * - R4
+     - σ(Vos) of 1.7 mV gives a worst K·Vos of 31 to 38 mV over 20 seeds, against 30 mV.
+     - blocks tc_box_mismatch at about even odds
+     - Pair devices 90/5 µm (450 µm²), E1 and E2 devices 32/20 µm (640 µm²) in strong inversion.
+     - ``make mc SEEDS=40`` (not built). The 20-seed ``trim`` run of ``signoff run`` at tt stands in.
+     - Open, listed. Worst trimmed box 100.6 ppm/C (seed 13) against 100. Untrimmed VREF σ 15.9 mV, so σ/K is about 1.45 mV against the review's 1 mV.
+   * - R5
+     - A dead or railed operating point prints huge PSRR, zero line regulation or 180° of margin.
+     - hides failures of binding rows
+     - Every bench prints figures only in a live operating point: VREF within ±80 mV of the code's own value, ΔVBE across R1 within 0.5 to 1.5 of kT/q·ln 8, positive gate-drive margin. ``stab`` prints the global loop's peak gain and peaking.
+     - Planted fault ``startup_injection_open`` (``signoff run``). Benches forced off: start-up injection open with dead node sets, then the follower gate tied to VSS (``signoff sim``, tt).
+     - Fault caught at every corner (faults check passed). With the injection open, ``startup`` printed no figures at tt, ss_cold and ff_hot, but the DC benches still found the live point, because a node set only guides the solver. With the follower gate on VSS every bench refused its figures (see below).
+   * - R6
+     - At ss, -40 C, 3.0 V the tail keeps 0.12 to 0.18 V with W0p68, less with the ladder next to Q3.
+     - blocks ss_cold rows at high codes
+     - W3p40 PNPs, ladder at the VREF end, pair well on its common source, tail a single long PMOS.
+     - ``line`` at codes 0, 127, 128 and 255 and ``startup`` at codes 0, 128 and 255, at tt and ss_cold (``signoff run``, ``signoff sim``)
+     - Met. Tail VSD at ss_cold 246 mV (line, worst code) and 248, 247 and 247 mV (startup, codes 0, 128, 255). At tt 618 mV (line) and 919 mV (startup). Start-up at ss_cold takes 18.1, 16.6 and 16.7 µs at codes 0, 128 and 255.
+   * - R7
+     - A fixed trim step misses by up to 1.85 mV because the step follows the actual PTAT gain.
+     - costs margin on vref_trimmed
+     - The procedure predicts VREF(code) = VB1 + (VREF_MEAS - VB1)·(Rs + R(code))/(Rs + R(128)) from the ladder table, with VB1 and Rs fitted at typical.
+     - ``trim`` at three corners and 20 seeds (``signoff run``)
+     - Met so far. Trimmed VREF 1.19998, 1.20024 and 1.19996 V at the corners and 1.1998 to 1.2004 V over seeds, whose readings spanned 1.1737 to 1.2286 V. The three named readings (1.1700, 1.2006, 1.2300 V) were not run as separate cases.
+   * - R8
+     - A fixed 0.8 V release threshold must clear VBE3 when cold and stay below the lowest settled VREF.
+     - costs margin on startup_time at ss_cold
+     - The start-up circuit has no voltage threshold. It senses the mirror's bias current, so release does not depend on VBE3 or VREF.
+     - ``startup`` at every corner, with VDDD arriving 4 µs after the ramp (``signoff run``, row startup_vddd_late)
+     - Met. Start-up 11.1, 16.6 and 8.5 µs. With VDDD late 4.1, 12.1 and 3.4 µs.
+   * - C1
+     - A trim bench that refits its table at each corner proves a procedure that a tester cannot run.
+     - hides misses of vref_trimmed
+     - One ladder table and one pair of constants, both fitted at typical, are committed, and ``make trim`` and the ``trim`` bench read only these at every corner and seed.
+     - ``trim`` (``signoff run``)
+     - Fixed. Results as in R7.
+   * - C2
+     - At code 128 every closed switch sits at VREF, so PSRR and stability at that code hide the ladder's supply coupling at code 127 and below.
+     - could hide a miss of psrr_100khz
+     - ``psrr`` and ``stab`` run at codes 0, 127, 128 and 255 and print the worst, with the live window centred on each code's own VREF.
+     - ``psrr`` and ``stab`` (``signoff run``)
+     - Fixed. Worst PSRR at 100 kHz 45.4 dB (tt, code 128), code 127 46.2 dB. Worst local margin at code 0: 54.2° (tt), 58.5° (ss_cold), 51.7° (ff_hot).
+   * - C3
+     - The serial protocol of the trim register is not defined, so bit order and the LATCH edge are open.
+     - can load a wrong code
+     - The protocol is set in the description of storb_trim_reg (README) ahead of its RTL.
+     - the trim register's logic bench (not built)
+     - Not built yet, listed.
+   * - C4
+     - The global loop printed 180° whenever its gain stayed below 0 dB, however close to -1 it came.
+     - could hide a near-oscillation
+     - ``stab`` prints 180° only while the smallest \|1 + T\| stays at or above 0.684, the least that a loop gain of -10 dB can give at any phase, and prints 0° otherwise. The peaking -20·log\|1 + T\| is a row of its own (global_peaking, at most 3.3 dB).
+     - ``stab`` at codes 0, 127, 128 and 255 (``signoff run``)
+     - Fixed in the measurement. Peak gain -2.9, -5.1 and -0.7 dB, at phases of -1° to -9° (negative feedback). Peaking 2.5, 2.0 and 3.2 dB, near 1.7 MHz. The margin at ff_hot is thin and stays with corner closure.
+
+R5, core forced off. The follower gate was tied to VSS in a copy of the top level and of the ``stab`` wiring, and ``line``, ``psrr``, ``stab``, ``noise``, ``core``, ``trim`` and ``startup`` were run at tt. VREF sat at 30 µV to 0.1 V. ``line``, ``psrr``, ``stab``, ``noise``, ``core`` and ``startup`` logged that the operating point was not live and printed no figures, although the dead circuit gave 67.5 to 73.6 dB of PSRR at 10 Hz, which would have passed the 54 dB row. ``trim`` stopped with "reading taken from a dead operating point". Every row of the configuration was reported as not measured.
