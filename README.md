@@ -88,6 +88,8 @@ All figures below come from `signoff run signoff/storb.toml` on the schematic ne
 | noise at 1 kHz (stretch) | ≤ 200 nV/√Hz | 1741 nV/√Hz (not met) | 1739 | 1741 | noise |
 | box TC at typical (stretch) | ≤ 25 ppm/C | 24.5 | | | trim |
 
+Noise at 1 kHz is set by the first stage. A one-point `.noise` at 1 kHz with per-device output, run on a copy of the `noise` bench at tt, puts 0.66 µV/√Hz at VREF from each NMOS load device (M3, M4; flicker 0.52, channel 0.41), 0.31 µV/√Hz from each input-pair device, 0.16 µV/√Hz from each of three base-resistor units and 0.10 µV/√Hz from each emitter-current source. The loads run in strong inversion for offset, so their gm is a large fraction of the pair's. The total hardly moves between corners (1739 to 1741 nV/√Hz) because the PTAT bias keeps the weak-inversion gm nearly constant while the contributions shift. The stretch row needs several times the bias current and is printed, not chased.
+
 The PSRR rows of the specification apply to the extracted core. The figures here are schematic figures and stand in until the core is drawn. Everything not met or not built yet is listed, with its best figure and reason, in `signoff/pending`.
 
 ## Trim
