@@ -24,7 +24,7 @@ One amplifier does all the work. A 1:8 pair of pnp_05v5_W3p40L3p40 emitter follo
             └ storb_trim_bit: level shift to a filtered VDDA
 ```
 
-VREF ≈ β·VBE3 + K·ΔVBE, where β = R3/(R3 + R4) ≈ 0.974 and K = 1 + (R2 + Rtrim)/R1 + (R3 ∥ R4)/R1 ≈ 11. The string current is ΔVBE/R1, about 1.0 µA at 27 C, and the whole reference draws 6 µA at typical.
+VREF ≈ β·VBE3 + K·ΔVBE, where β = R3/(R3 + R4) ≈ 0.974 and K = 1 + (R2 + Rtrim)/R1 + (R3 ∥ R4)/R1 ≈ 11. The string current is ΔVBE/R1, 0.985 µA at tt and 27 C (printed by `make trim-table`), and the whole reference draws 6.0 µA at tt (`startup`).
 
 ## Blocks
 

@@ -34,4 +34,4 @@ Line regulation at tt read 0.24 mV at code 128 and 0.02 mV at code 255, and VREF
 
 ## Tail-gate filter tried against the global loop's peak
 
-Filtering the tail device's gate as well (sharing the load-gate filter) cut the global loop's peak gain at ff_hot from -0.7 dB to -19.7 dB and its peaking to 0.9 dB, and raised the local phase margin to 57.5°. It also slowed start-up at ss_cold from 16.6 µs to 36 µs and let a code step from 128 to 127 collapse the core there. Filtering the tail and both emitter outputs together stopped the core from starting at ss_cold at all. The change was not kept. The start-up circuit has to drive the filtered node before such a filter can go in.
+Filtering the tail device's gate as well (sharing the load-gate filter, in a copy of the cells, with `signoff sim` running `stab` at ff_hot and `startup` at ss_cold) cut the global loop's peak gain at ff_hot from -0.7 dB to -19.7 dB and its peaking to 0.9 dB, and raised the local phase margin to 57.5°. It also slowed start-up at ss_cold from 16.6 µs to 36 µs and let a code step from 128 to 127 collapse the core there. Filtering the tail and both emitter outputs together stopped the core from starting at ss_cold at all. The change was not kept. The start-up circuit has to drive the filtered node before such a filter can go in.
