@@ -3,8 +3,11 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 TEMP ?= 27
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_CORNERS := tt,ss_cold,ff_hot
+CROSSINGS := ss_hot,ss_cold_3v6,ff_cold,ff_hot_3v0,ss_cold_rlow,ff_hot_rhigh,sf_cold,fs_hot
+GDS := build/gds/storb_core.gds
 
-.PHONY: all deps sizing sim trim trim-table test
+.PHONY: all deps sizing sim sim-pex corners layout layout-png pex trim trim-table test
 
 all: sim
 
@@ -14,8 +17,39 @@ deps:
 sizing:
 	$(PYTHON) tools/sizing.py --out build/sizing
 
+# a missed row is printed and does not stop the command; a bench that gave no figures does
 sim:
-	$(SIGNOFF) sim signoff/storb.toml startup core psrr noise --corner $(CORNER) --at temp=$(TEMP) --samples 0
+	@mkdir -p build
+	@$(SIGNOFF) sim signoff/storb.toml startup core psrr noise --schematic --corner $(CORNER) --at temp=$(TEMP) --samples 0 \
+		| tee build/sim.log; grep -q '^Not a sign-off' build/sim.log && ! grep -q 'not measured' build/sim.log
+
+sim-pex: layout
+	@$(SIGNOFF) sim signoff/storb.toml startup core psrr noise --corner $(CORNER) --at temp=$(TEMP) --samples 0 \
+		| tee build/sim-pex.log; grep -q '^Not a sign-off' build/sim-pex.log && ! grep -q 'not measured' build/sim-pex.log
+
+# every bench at the sign-off corners, then the shortest benches at the crossings
+corners: layout
+	@mkdir -p build/corners
+	-$(SIGNOFF) sim signoff/storb.toml startup line psrr stab noise core trim --corner $(SIGNOFF_CORNERS) --samples 0 \
+		--out build/corners/signoff > build/corners/signoff.log 2>&1
+	-$(SIGNOFF) sim sweeps/crossings.toml startup line psrr stab --corner $(CROSSINGS) --samples 0 \
+		--out build/corners/crossings > build/corners/crossings.log 2>&1
+	$(PYTHON) tools/corner_table.py build/corners/signoff/spec/values.csv --corners $(SIGNOFF_CORNERS) > build/corners/signoff.md
+	$(PYTHON) tools/corner_table.py build/corners/crossings/spec/values.csv --corners $(CROSSINGS) > build/corners/crossings.md
+	@grep -h 'not measured\|missed' build/corners/signoff.log build/corners/crossings.log || true
+	@cat build/corners/signoff.md build/corners/crossings.md
+
+layout: $(GDS)
+
+$(GDS): layout/storb_core.py
+	$(PYTHON) layout/storb_core.py --out $@
+
+# the committed picture of the drawn core
+layout-png: $(GDS)
+	klayout -zz -r layout/picture.py -rd gds=$(GDS) -rd png=doc/storb_core_layout.png
+
+pex: layout
+	$(SIGNOFF) extract signoff/storb_core.toml storb_core
 
 trim:
 	@$(PYTHON) -m storb.trim --meas "$(VREF_MEAS)"
@@ -25,7 +59,7 @@ trim-table:
 	$(PYTHON) tools/trim_table.py
 	$(PYTHON) tools/fit_trim.py
 
-test: deps
+test: deps layout
 	$(PYTHON) -m pytest tests -q
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 	@echo "open items (signoff/pending):"

@@ -60,11 +60,4 @@ xq2h vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * input pair, weak inversion at 0.5 uA, 450 um2 each for offset, well on the tail
 xm2 d2 e2 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=90 l=5 ad=26.1 as=26.1 pd=180.6 ps=180.6
 xm1 d1 e1 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=90 l=5 ad=26.1 as=26.1 pd=180.6 ps=180.6
-
-* wire loads
-cw1 e1 vss 8f
-cw2 e2 vss 12f
-cw3 b2 vss 10f
-cw4 b1 vss 10f
-cw5 tail vss 8f
 .ends storb_core

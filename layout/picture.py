@@ -1,0 +1,11 @@
+"""PNG of a GDS for the datasheet, drawn by KLayout: klayout -zz -r layout/picture.py -rd gds=IN -rd png=OUT"""
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.zoom_fit()
+view.save_image(png, int(width) if "width" in globals() else 900, int(height) if "height" in globals() else 900)
