@@ -17,8 +17,13 @@ sizing:
 sim:
 	$(SIGNOFF) sim signoff/storb.toml startup core psrr noise --corner $(CORNER) --at temp=$(TEMP) --samples 0
 
+# the reading reaches the procedure through the environment as typed, never through the shell
+# or make's own expansion, so a quote or a backtick in it is only a garbled reading
+override VREF_MEAS := $(value VREF_MEAS)
+export VREF_MEAS
+
 trim:
-	@$(PYTHON) -m storb.trim --meas "$(VREF_MEAS)"
+	@$(PYTHON) -m storb.trim --meas-env VREF_MEAS
 
 # generated files: the ladder table and the trim constants, both at typical
 trim-table:

@@ -39,9 +39,13 @@ print vmin vmax rmin rmax margin
 """
 
 
-def live(found, code):
-    centre = 1.200 + (code - 128) * 0.625e-3
-    return (centre - 0.08 < found["vmin"] and found["vmax"] < centre + 0.08
+# the reading is taken at code 128 and the trimmed part is aimed at 1.200 V, so both windows sit there
+LIVE_CENTRE_V = 1.200
+LIVE_HALF_WIDTH_V = 0.080
+
+
+def live(found):
+    return (LIVE_CENTRE_V - LIVE_HALF_WIDTH_V < found["vmin"] and found["vmax"] < LIVE_CENTRE_V + LIVE_HALF_WIDTH_V
             and found["rmin"] > 0.5 and found["rmax"] < 1.5 and found["margin"] > 0)
 
 
@@ -53,21 +57,22 @@ def main():
     body = f"set temp = {TRIM_TEMP_C}\nop\nlet vref_meas = v(vref)\nprint vref_meas\n" + LIVE
     log = spice.run(deck("STORB trim reading at code 128", body, 128, env), folder, "trim_reading")
     found = spice.figures(log, ["vref_meas", "vmin", "vmax", "rmin", "rmax", "margin"])
-    if not live(found, 128):
+    if not live(found):
         raise spice.SimulationError(f"reading taken from a dead operating point: {found}")
     vmeas = found["vref_meas"]
 
     # product procedure, with the committed typical table only
     table = trim.load_table(trim.DEFAULT_TABLE)
     constants = trim.load_constants(trim.DEFAULT_CONSTANTS)
-    code, vpred = trim.choose_code(vmeas, table, constants)
+    result = trim.choose_code(vmeas, table, constants)
+    code = result.code
 
     # trimmed part over temperature
     start, stop, step = SWEEP
     body = (f"dc temp {start} {stop} {step}\nwrdata vref_temp v(vref)\n" + LIVE)
     log = spice.run(deck("STORB trimmed VREF over temperature", body, code, env), folder, "trim_sweep")
     found = spice.figures(log, ["vmin", "vmax", "rmin", "rmax", "margin"])
-    if not live(found, code):
+    if not live(found):
         raise spice.SimulationError(f"trimmed part not live over temperature: {found}")
     columns = measure.read_table(folder / "vref_temp")
     temps, volts = columns[0], columns[1]
@@ -79,7 +84,8 @@ def main():
 
     print(f"vref_meas_v = {vmeas:.6f}")
     print(f"code = {code}")
-    print(f"vref_pred_v = {vpred:.6f}")
+    print(f"vref_pred_v = {result.vref_pred_v:.6f}")
+    print(f"rail_miss = {int(result.rail_miss)}")
     print(f"vref_v = {at_trim[0]:.6f}")
     print(f"box_mv = {(max(volts) - min(volts)) * 1000:.4f}")
     print(f"tc_ppm = {measure.box_tc_ppm(temps, volts):.4f}")

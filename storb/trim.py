@@ -1,11 +1,13 @@
 import argparse
 import math
 import numbers
+import os
 import re
 import sys
 import tomllib
 from collections.abc import Mapping
 from pathlib import Path
+from typing import NamedTuple
 
 CODES = 256
 MEAS_CODE = 128
@@ -15,6 +17,9 @@ READING_MAX_V = 1.400
 PROJECT_DIR = Path(__file__).resolve().parent.parent
 DEFAULT_TABLE = PROJECT_DIR / "trim" / "ladder_tt.csv"
 DEFAULT_CONSTANTS = PROJECT_DIR / "trim" / "constants.toml"
+
+# exit status of a code at a rail that still misses the target by more than half a step
+EXIT_RAIL_MISS = 3
 
 DECIMAL = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 NON_FINITE = {"nan", "inf", "infinity"}
@@ -46,7 +51,7 @@ def check_reading(vmeas):
 
 def parse_reading(text):
     if text is None or not text.strip():
-        raise ValueError("no reading given (--meas is empty)")
+        raise ValueError("no reading given")
     return check_reading(_to_float(text.strip(), "reading"))
 
 
@@ -114,7 +119,7 @@ def check_constants(constants, name="constants"):
     if not isinstance(constants, Mapping):
         raise ValueError(f"{name}: not a table of constants")
     values = {}
-    for key in ("vb1_v", "rs_ohm", "target_v"):
+    for key in ("v0_v", "rs_ohm", "target_v"):
         if key not in constants:
             raise ValueError(f"{name}: {key} is missing")
         value = constants[key]
@@ -126,9 +131,9 @@ def check_constants(constants, name="constants"):
         raise ValueError(f"{name}: source is missing or empty")
     values["source"] = source
 
-    # vb1_v at or above the lowest live reading would flip the sign of the string current
-    if not 0 < values["vb1_v"] < READING_MIN_V:
-        raise ValueError(f"{name}: vb1_v = {values['vb1_v']} V is not between 0 and {READING_MIN_V:.3f} V")
+    # v0_v at or above the lowest live reading would flip the sign of the string current
+    if not 0 < values["v0_v"] < READING_MIN_V:
+        raise ValueError(f"{name}: v0_v = {values['v0_v']} V is not between 0 and {READING_MIN_V:.3f} V")
     if values["rs_ohm"] < 0:
         raise ValueError(f"{name}: rs_ohm = {values['rs_ohm']} ohm is negative")
     if not READING_MIN_V <= values["target_v"] <= READING_MAX_V:
@@ -152,9 +157,9 @@ def load_constants(path):
 
 
 def _predict(vmeas, code, table, constants):
-    vb1 = constants["vb1_v"]
+    v0 = constants["v0_v"]
     rs = constants["rs_ohm"]
-    return vb1 + (vmeas - vb1) * (rs + table[code]) / (rs + table[MEAS_CODE])
+    return v0 + (vmeas - v0) * (rs + table[code]) / (rs + table[MEAS_CODE])
 
 
 def predict(vmeas, code, table, constants):
@@ -166,6 +171,13 @@ def predict(vmeas, code, table, constants):
     return _predict(vmeas, int(code), table, constants)
 
 
+class TrimResult(NamedTuple):
+    code: int
+    vref_pred_v: float
+    miss_v: float
+    rail_miss: bool
+
+
 def choose_code(vmeas, table, constants):
     vmeas = check_reading(vmeas)
     table = check_table(table)
@@ -175,21 +187,52 @@ def choose_code(vmeas, table, constants):
     predictions = [_predict(vmeas, code, table, constants) for code in range(CODES)]
     # min() keeps the first of equal misses, which is the lower code
     code = min(range(CODES), key=lambda candidate: abs(predictions[candidate] - target))
-    miss = abs(predictions[code] - target)
+    miss = predictions[code] - target
 
-    # code at a rail
-    if code == 0:
-        step = predictions[1] - predictions[0]
-    elif code == CODES - 1:
-        step = predictions[-1] - predictions[-2]
-    else:
-        step = math.inf
-    if miss > step:
+    if code not in (0, CODES - 1):
+        return TrimResult(code, predictions[code], miss, False)
+
+    # a rail code can miss by more than half a step: flagged up to one step, refused beyond
+    step = abs(predictions[1] - predictions[0]) if code == 0 else abs(predictions[-1] - predictions[-2])
+    if abs(miss) > step:
         raise ValueError(
             f"reading {vmeas} V cannot be trimmed: code {code} still misses {target} V "
-            f"by {miss * 1e3:.3f} mV, more than its step of {step * 1e3:.3f} mV"
+            f"by {miss * 1e3:+.3f} mV, more than its step of {step * 1e3:.3f} mV"
         )
-    return code, predictions[code]
+    return TrimResult(code, predictions[code], miss, abs(miss) > 0.5 * step)
+
+
+def fit_constants(runs, table):
+    """v0_v and rs_ohm from runs at several string currents, each a mapping of code to VREF.
+
+    Two codes of a run give its current I and intercept A of VREF = A + I R(code); A = V0 + I Rs over the runs.
+    """
+    table = check_table(table)
+    if len(runs) < 2:
+        raise ValueError(f"{len(runs)} runs, at least two string currents are needed")
+    currents, intercepts = [], []
+    for index, run in enumerate(runs):
+        codes = sorted(run)
+        if len(codes) < 2 or codes[0] == codes[-1]:
+            raise ValueError(f"run {index} has fewer than two codes")
+        for code in codes:
+            value = run[code]
+            if not _is_real(value) or not math.isfinite(value):
+                raise ValueError(f"run {index}: VREF {value!r} at code {code} is not a finite number")
+        low, high = codes[0], codes[-1]
+        current = (run[high] - run[low]) / (table[high] - table[low])
+        if current <= 0:
+            raise ValueError(f"run {index}: VREF does not rise from code {low} to {high}")
+        currents.append(current)
+        intercepts.append(run[low] - current * table[low])
+
+    mean_i = math.fsum(currents) / len(currents)
+    mean_a = math.fsum(intercepts) / len(intercepts)
+    spread = math.fsum((i - mean_i) ** 2 for i in currents)
+    if spread <= 0 or spread < (1e-3 * mean_i) ** 2:
+        raise ValueError("the runs do not span the string current")
+    rs = math.fsum((i - mean_i) * (a - mean_a) for i, a in zip(currents, intercepts)) / spread
+    return {"v0_v": mean_a - rs * mean_i, "rs_ohm": rs}
 
 
 class _Parser(argparse.ArgumentParser):
@@ -203,7 +246,9 @@ def main(argv=None):
         allow_abbrev=False,
         description="Choose the STORB trim code from one VREF reading taken at code 128 and 27 C.",
     )
-    parser.add_argument("--meas", required=True, help="VREF reading in volts")
+    reading = parser.add_mutually_exclusive_group(required=True)
+    reading.add_argument("--meas", help="VREF reading in volts")
+    reading.add_argument("--meas-env", metavar="NAME", help="environment variable that holds the reading")
     parser.add_argument("--table", type=Path, default=DEFAULT_TABLE, help="ladder table (default: trim/ladder_tt.csv)")
     parser.add_argument(
         "--constants", type=Path, default=DEFAULT_CONSTANTS, help="fitted constants (default: trim/constants.toml)"
@@ -211,16 +256,26 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        vmeas = parse_reading(args.meas)
+        text = args.meas if args.meas_env is None else os.environ.get(args.meas_env)
+        vmeas = parse_reading(text)
         table = load_table(args.table)
         constants = load_constants(args.constants)
-        code, vpred = choose_code(vmeas, table, constants)
+        result = choose_code(vmeas, table, constants)
     except ValueError as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1
 
-    print(f"code = {code}")
-    print(f"vref_pred_v = {vpred:.5f}")
+    print(f"code = {result.code}")
+    print(f"vref_pred_v = {result.vref_pred_v:.5f}")
+    print(f"miss_mv = {result.miss_v * 1e3:+.3f}")
+    print(f"rail_miss = {int(result.rail_miss)}")
+    if result.rail_miss:
+        print(
+            f"{parser.prog}: RAIL MISS: code {result.code} is the end of the range and still misses "
+            f"{constants['target_v']:.3f} V by {result.miss_v * 1e3:+.3f} mV, more than half a step",
+            file=sys.stderr,
+        )
+        return EXIT_RAIL_MISS
     return 0
 
 

@@ -1,5 +1,8 @@
-"""Fits the two constants of the trim procedure, VB1 and Rs, on the whole reference at tt and 27 C,
-and writes trim/constants.toml. Run after tools/trim_table.py whenever the core or the ladder changes."""
+"""Fits the two constants of the trim procedure, V0 and Rs, on the whole reference at tt and 27 C,
+and writes trim/constants.toml. Run after tools/trim_table.py whenever the core or the ladder changes.
+
+An input offset moves the string current, and with it VB1, so the constants come from runs with an
+offset forced by a current into E1 that spans readings from 1.12 to 1.28 V."""
 import argparse
 import importlib.util
 import os
@@ -10,11 +13,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from storb import spice, trim  # noqa: E402
+from storb import measure, spice, trim  # noqa: E402
 
 LEAVES = ("storb_core", "storb_amp", "storb_follower", "storb_mirror", "storb_startup", "storb_trim_bit")
 CODES = (0, 128, 255)
 OUT = ROOT / "trim" / "constants.toml"
+
+# current forced into E2 lowers the reading and into E1 raises it; both are swept out from zero, so that
+# each point starts from a live one and no emitter is starved; the span is checked against the readings
+FORCED_STEP = 0.005e-6
+FORCED_MAX = 0.40e-6
+READING_SPAN_V = (1.12, 1.28)
+CHECK_MAX_MV = 0.3
 
 
 def kit_lines():
@@ -28,13 +38,34 @@ def deck():
     lines = ["STORB trim constants at tt, 27 C", *kit_lines(), ".temp 27", ".param vdd=3.3 vddd=1.8"]
     lines += [f".include {ROOT / 'cells' / (leaf + '.spice')}" for leaf in LEAVES]
     lines += [f".include {ROOT / parent}" for parent in spice.PARENTS]
-    lines += [f".include {ROOT / 'benches' / 'drive.spice'}", ".control"]
+    lines += [f".include {ROOT / 'benches' / 'drive.spice'}", "idown 0 xdut.e2 0", "iup 0 xdut.e1 0", ".control"]
     for code in CODES:
-        lines += [f"alterparam code = {code}", "reset", "op",
-                  f"let vref_{code} = v(vref)", f"let vb1_{code} = v(xdut.xcore.b1)",
-                  f"print vref_{code} vb1_{code}"]
-    lines += [".endc", ".end", ""]
+        for direction in ("down", "up"):
+            lines += [f"alterparam code = {code}", "reset", f"dc i{direction} 0 {FORCED_MAX} {FORCED_STEP}",
+                      f"wrdata vref_code_{code}_{direction} v(vref)"]
+    lines += ["let done = 1", "print done", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def runs_from(columns_by_code):
+    """Runs with a reading inside the span, each a mapping of code to VREF; a dead point inside it fails."""
+    forced = columns_by_code[CODES[0]][0]
+    for code in CODES:
+        if columns_by_code[code][0] != forced:
+            raise spice.SimulationError(f"code {code} was swept over other forced currents")
+    low, high = READING_SPAN_V
+    runs = []
+    for index, current in enumerate(forced):
+        run = {code: columns_by_code[code][1][index] for code in CODES}
+        if not low <= run[128] <= high:
+            continue
+        if not run[CODES[0]] < run[128] < run[CODES[-1]]:
+            raise spice.SimulationError(f"forced {current * 1e6:.3f} uA: VREF does not rise with the code: {run}")
+        runs.append(run)
+    readings = [run[128] for run in runs]
+    if not runs or min(readings) > low + 0.005 or max(readings) < high - 0.005:
+        raise spice.SimulationError(f"forced offsets do not span readings of {low} to {high} V")
+    return runs
 
 
 def main():
@@ -45,28 +76,33 @@ def main():
     table = trim.load_table(trim.DEFAULT_TABLE)
     with tempfile.TemporaryDirectory(prefix="storb_fit_") as folder:
         log = spice.run(deck(), folder, "fit")
-    names = [f"{kind}_{code}" for code in CODES for kind in ("vref", "vb1")]
-    found = spice.figures(log, names)
+        spice.figures(log, ["done"])
+        columns = {}
+        for code in CODES:
+            down, up = (measure.read_table(Path(folder) / f"vref_code_{code}_{direction}") for direction in ("down", "up"))
+            # the down sweep reversed and signed, then the up sweep without its repeated zero
+            columns[code] = [[-value for value in down[0][::-1]] + up[0][1:], down[1][::-1] + up[1][1:]]
+    runs = runs_from(columns)
+    fitted = trim.fit_constants(runs, table)
+    constants = {**fitted, "target_v": 1.200, "source": "fit"}
 
-    # VREF - VB1 = I (Rs + Rladder): two codes give I and Rs, the third checks the fit
-    low, high = CODES[0], CODES[-1]
-    current = ((found[f"vref_{high}"] - found[f"vb1_{high}"]) - (found[f"vref_{low}"] - found[f"vb1_{low}"])) \
-        / (table[high] - table[low])
-    rs = (found[f"vref_{low}"] - found[f"vb1_{low}"]) / current - table[low]
-    vb1 = found["vb1_128"]
-    constants = {"vb1_v": vb1, "rs_ohm": rs, "target_v": 1.200}
-    predicted = trim.predict(found["vref_128"], 255, table, {**constants, "source": "fit"})
-    error_mv = (predicted - found["vref_255"]) * 1000
-    if abs(error_mv) > 0.3:
-        raise spice.SimulationError(f"fit predicts code 255 {error_mv:.3f} mV off the simulation")
+    # every run predicted from its own reading at code 128
+    errors = [(trim.predict(run[128], code, table, constants) - run[code]) * 1000
+              for run in runs for code in (CODES[0], CODES[-1])]
+    worst_mv = max(errors, key=abs)
+    if abs(worst_mv) > CHECK_MAX_MV:
+        raise spice.SimulationError(f"fit predicts codes 0 and 255 up to {worst_mv:.3f} mV off the simulation")
 
+    readings = [run[128] for run in runs]
     args.out.write_text(
         "# generated by tools/fit_trim.py from the whole reference at tt, 27 C, VDDA 3.3 V; do not edit\n"
-        f"vb1_v = {vb1:.6f}\n"
-        f"rs_ohm = {rs:.1f}\n"
+        f"v0_v = {fitted['v0_v']:.6f}\n"
+        f"rs_ohm = {fitted['rs_ohm']:.1f}\n"
         "target_v = 1.200\n"
-        f'source = "tools/fit_trim.py, tt, 27 C, codes {low} and {high}, string current {current * 1e6:.4f} uA"\n')
-    print(f"vb1_v = {vb1:.6f}\nrs_ohm = {rs:.1f}\ncurrent_ua = {current * 1e6:.4f}\ncheck_255_mv = {error_mv:.4f}")
+        f'source = "tools/fit_trim.py, tt, 27 C, codes {CODES[0]} and {CODES[-1]}, {len(runs)} forced offsets, '
+        f'readings {min(readings):.4f} to {max(readings):.4f} V"\n')
+    print(f"v0_v = {fitted['v0_v']:.6f}\nrs_ohm = {fitted['rs_ohm']:.1f}\nruns = {len(runs)}\n"
+          f"worst_check_mv = {worst_mv:.4f}")
 
 
 if __name__ == "__main__":

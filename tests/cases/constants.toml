@@ -1,4 +1,4 @@
-vb1_v = 0.68
+v0_v = 0.68
 rs_ohm = 430000.0
 target_v = 1.200
 source = "test case, placeholder values"

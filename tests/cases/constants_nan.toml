@@ -1,4 +1,4 @@
-vb1_v = nan
+v0_v = nan
 rs_ohm = 430000.0
 target_v = 1.200
-source = "test case, vb1_v not a number"
+source = "test case, v0_v not a number"

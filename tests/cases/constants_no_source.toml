@@ -1,3 +1,3 @@
-vb1_v = 0.68
+v0_v = 0.68
 rs_ohm = 430000.0
 target_v = 1.200
