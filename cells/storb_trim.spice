@@ -93,4 +93,17 @@ xn6 n6 on6 n7 vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 as=36.25 p
 xp6 n6 onb6 n7 vref sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 $ as xp0
 xn7 n7 on7 bot vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9 $ as xn0
 xp7 n7 onb7 bot vref sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 $ as xp0
+
+* well junctions of the switch pmos, n-well to p-substrate, estimated because the kit has no such diode
+* per well (w=100, nf=4 is 25 x 4.9 um of diffusion): about 27 x 5.6 um with enclosure and tap, so
+* 152 um2 and 66 um; the pnp_05v5 cjc terms (0.0916 fF/um2, 0.582 fF/um, vj 0.54 V, m 0.24) give
+* 52 fF at 0 V and 39 fF at the 1.2 V of vref, taken as 40 fF
+cwell0 vref vss 40f
+cwell1 vref vss 40f
+cwell2 vref vss 40f
+cwell3 vref vss 40f
+cwell4 vref vss 40f
+cwell5 vref vss 40f
+cwell6 vref vss 40f
+cwell7 vref vss 40f
 .ends storb_trim
