@@ -51,8 +51,13 @@ layout-png: $(GDS)
 pex: layout
 	$(SIGNOFF) extract signoff/storb_core.toml storb_core
 
+# the reading reaches the procedure through the environment as typed, never through the shell
+# or make's own expansion, so a quote or a backtick in it is only a garbled reading
+override VREF_MEAS := $(value VREF_MEAS)
+export VREF_MEAS
+
 trim:
-	@$(PYTHON) -m storb.trim --meas "$(VREF_MEAS)"
+	@$(PYTHON) -m storb.trim --meas-env VREF_MEAS
 
 # generated files: the ladder table and the trim constants, both at typical
 trim-table:
