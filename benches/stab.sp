@@ -58,11 +58,14 @@ set num_threads=1
 set dead = 0
 set pmlw = 1e6
 set pmgw = 1e6
+set gmlw = 1e6
+set gmgw = 1e6
 set peakw = -1e6
 set sensw = -1e6
 foreach c 0 127 128 255
   alterparam code = $c
   reset
+  let vr = 0
   op
 
   * live operating point, window centred on the code's own VREF
@@ -88,17 +91,45 @@ foreach c 0 127 128 255
   alter vlocal acmag=0
   alter ilocal acmag=1
   ac dec 40 10 100meg
-  let loc = -1/(1-1/(2*({$vplot}.iv*v(vref) - {$vplot}.vv*i(vlocal)) + {$vplot}.vv + i(vlocal)))
-  let loc_db = db(loc)
-  let loc_ph = ph(loc)*180/pi
-  meas ac ugf find frequency when loc_db=0 fall=1
-  meas ac phu find loc_ph at=ugf
-  let pml = 180 - abs(phu)
-  wrdata stab_local_code_$c loc_db loc_ph
-  let w = $pmlw
-  let w = min(w, pml)
-  set pmlw = "$&w"
-  set pml_$c = "$&pml"
+  let loop = -1/(1-1/(2*({$vplot}.iv*v(vref) - {$vplot}.vv*i(vlocal)) + {$vplot}.vv + i(vlocal)))
+  wrdata stab_local_code_$c db(loop) ph(loop)*180/pi
+  * margins (T positive for negative feedback): phase margin 180 - |phase| at every 0 dB
+  * crossing, gain margin -|T| in dB at every crossing of 180 degrees
+  let mag_db = db(loop)
+  let pmv = 180 - abs(ph(loop) * 180 / pi)
+  let re = real(loop)
+  let im = imag(loop)
+  let n = length(mag_db)
+  let pm = 1e6
+  let gm = 1e6
+  let crossings = 0
+  let k = 1
+  while k lt n
+    let a = mag_db[k - 1]
+    let b = mag_db[k]
+    if ((a ge 0) and (b lt 0)) or ((a lt 0) and (b ge 0))
+      let x = pmv[k - 1] + (pmv[k] - pmv[k - 1]) * a / (a - b)
+      let pm = min(pm, x)
+      let crossings = crossings + 1
+    end
+    if (re[k] lt 0) and (((im[k - 1] ge 0) and (im[k] lt 0)) or ((im[k - 1] lt 0) and (im[k] ge 0)))
+      let x = -(a + (b - a) * im[k - 1] / (im[k - 1] - im[k]))
+      let gm = min(gm, x)
+    end
+    let k = k + 1
+  end
+
+  * no crossing of 180 degrees in the band: the largest gain bounds the gain margin from below
+  if gm gt 1e5
+    let gm = -vecmax(mag_db)
+  end
+  if crossings eq 0
+    echo "code $c: local loop has no 0 dB crossing"
+    set dead = 1
+  end
+  set pml = "$&pm"
+  set gml = "$&gm"
+  set pml_$c = "$&pm"
 
   * global loop, broken at the mirror input
   alter ilocal acmag=0
@@ -110,50 +141,85 @@ foreach c 0 127 128 255
   alter vglobal acmag=0
   alter iglobal acmag=1
   ac dec 40 10 100meg
-  let glo = -1/(1-1/(2*({$gplot}.ig*v(pg) - {$gplot}.vg*i(vglobal)) + {$gplot}.vg + i(vglobal)))
-  let glo_db = db(glo)
-  let glo_ph = ph(glo)*180/pi
-  wrdata stab_global_code_$c glo_db glo_ph
+  let loop = -1/(1-1/(2*({$gplot}.ig*v(pg) - {$gplot}.vg*i(vglobal)) + {$gplot}.vg + i(vglobal)))
+  wrdata stab_global_code_$c db(loop) ph(loop)*180/pi
+  * margins (T positive for negative feedback): phase margin 180 - |phase| at every 0 dB
+  * crossing, gain margin -|T| in dB at every crossing of 180 degrees
+  let mag_db = db(loop)
+  let pmv = 180 - abs(ph(loop) * 180 / pi)
+  let re = real(loop)
+  let im = imag(loop)
+  let n = length(mag_db)
+  let pm = 1e6
+  let gm = 1e6
+  let crossings = 0
+  let k = 1
+  while k lt n
+    let a = mag_db[k - 1]
+    let b = mag_db[k]
+    if ((a ge 0) and (b lt 0)) or ((a lt 0) and (b ge 0))
+      let x = pmv[k - 1] + (pmv[k] - pmv[k - 1]) * a / (a - b)
+      let pm = min(pm, x)
+      let crossings = crossings + 1
+    end
+    if (re[k] lt 0) and (((im[k - 1] ge 0) and (im[k] lt 0)) or ((im[k - 1] lt 0) and (im[k] ge 0)))
+      let x = -(a + (b - a) * im[k - 1] / (im[k - 1] - im[k]))
+      let gm = min(gm, x)
+    end
+    let k = k + 1
+  end
 
-  * T is positive for negative feedback; a gain that never reaches 0 dB counts as 180 degrees
-  * only while |1 + T| stays above 0.684, the least that a -10 dB loop of any phase can give
-  let peak = vecmax(glo_db)
-  let sens = vecmin(mag(1 + glo))
+  * no crossing of 180 degrees in the band: the largest gain bounds the gain margin from below
+  if gm gt 1e5
+    let gm = -vecmax(mag_db)
+  end
+  if crossings eq 0
+    let pm = 180
+  end
+
+  * modulus margin as a phase: a loop whose gain stays below 0 dB still shows how close it comes to -1
+  let sens = vecmin(mag(1 + loop))
+  let half = min(sens, 2) / 2
+  let pmmod = 2 * atan(half / sqrt(1 - half * half + 1e-30)) * 180 / pi
+  let pmg = min(pm, pmmod)
+  let gmg = gm
+  let peak = vecmax(db(loop))
   let reinf = -db(sens)
+  echo "code $c: local pm $pml gm $gml, global pm at 0 dB $&pm, modulus $&pmmod, gm $&gmg, peak $&peak"
+  let w = $pmlw
+  let w = min(w, $pml)
+  set pmlw = "$&w"
+  let w = $gmlw
+  let w = min(w, $gml)
+  set gmlw = "$&w"
+  let w = $pmgw
+  let w = min(w, pmg)
+  set pmgw = "$&w"
+  let w = $gmgw
+  let w = min(w, gmg)
+  set gmgw = "$&w"
   let w = $peakw
   let w = max(w, peak)
   set peakw = "$&w"
   let w = $sensw
   let w = max(w, reinf)
   set sensw = "$&w"
-  if peak ge 0
-    meas ac ugg find frequency when glo_db=0 fall=last
-    meas ac phg find glo_ph at=ugg
-    let pmg = 180 - abs(phg)
-  else
-    let pmg = 180
-    if sens lt 0.684
-      let pmg = 0
-    end
-  end
-  let w = $pmgw
-  let w = min(w, pmg)
-  set pmgw = "$&w"
 end
-
 if $dead eq 0
   let pm_local_code0_deg = $pml_0
   let pm_local_code127_deg = $pml_127
   let pm_local_code128_deg = $pml_128
   let pm_local_code255_deg = $pml_255
   let pm_local_deg = $pmlw
+  let gm_local_db = $gmlw
   let pm_global_deg = $pmgw
+  let gm_global_db = $gmgw
   let global_peak_db = $peakw
   let global_peaking_db = $sensw
   print pm_local_code0_deg pm_local_code127_deg pm_local_code128_deg pm_local_code255_deg
-  print pm_local_deg pm_global_deg global_peak_db global_peaking_db
+  print pm_local_deg gm_local_db pm_global_deg gm_global_db global_peak_db global_peaking_db
 else
-  echo "stab: operating point not live at some code, no figures"
+  echo "stab: operating point not live or a loop without a crossing, no figures"
 end
 .endc
 .end
