@@ -1,18 +1,23 @@
-* storb_startup: injection into the mirror whenever the mirror carries no current
-.subckt storb_startup vdda vss gate nb in
+* storb_startup: injection into the mirror input until the core's own bias current is up
+.subckt storb_startup vdda vss gate k in
 
-* leaker, four of the longest devices in series with their gates on the follower gate,
-* so it is cut off while the follower conducts and fully on when the gate has collapsed
-xmlk1 l1 gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmlk2 l2 gate l1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmlk3 l3 gate l2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmlk4 s gate l3 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* leaker, cut off with VSG = 0 once k reaches VDDA
+xmlk s k vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsd s s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmso s k vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* release sense: a copy of the mirror's bias current, 1 uA when running, twice the leaker's worst case
-xmsn s nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* injection at the leaker current, and a reference of 1.5 times a quarter of it against the
+* mirror's quarter-size sense output on k, so k rises only once the follower's own current,
+* seen after the output filter, exceeds half the injection
+xminj in s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrf k s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* injection, pulls the mirror input down while s is high
-xminj in s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* reset of k after a collapse, on while the follower gate is low
+xmpd1 p1 gate k k sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpd2 p2 gate p1 p1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpd3 p3 gate p2 p2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpd4 vss gate p3 p3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xck k vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-cw1 s vss 3f
+cw1 k vss 3f
 .ends storb_startup
