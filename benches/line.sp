@@ -10,9 +10,21 @@ set dead = 0
 set dvw = 0
 set vsdw = 1e6
 set gmw = 1e6
+set tsatw = 1e6
+set msatw = 1e6
 foreach c 0 127 128 255
   alterparam code = $c
   reset
+  save all
+  save @m.xdut.xmirror.xmi1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xmi1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xmirror.xmi2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xmi2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xmirror.xmt.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xmt.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xmirror.xme1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xme1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xmirror.xmc1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xmc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xmirror.xme2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xme2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xmirror.xmc2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xmc2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xmirror.xmld.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xmld.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xmirror.xmb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xmb.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
   dc vdda 3.0 3.6 0.05
 
   * live operating point, window centred on the code's own VREF
@@ -43,6 +55,24 @@ foreach c 0 127 128 255
   let w = min(w, gmv)
   set gmw = "$&w"
   set dv_$c = "$&dv"
+
+  * saturation margin VSD - VDSsat of the tail, and the least of every other mirror device, main and cascode
+  let tsat = vecmin(abs(@m.xdut.xmirror.xmt.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xmt.msky130_fd_pr__pfet_g5v0d10v5[vdsat])) * 1000
+  let w = $tsatw
+  let w = min(w, tsat)
+  set tsatw = "$&w"
+  let msat = vecmin(abs(@m.xdut.xmirror.xmi1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xmi1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+  let msat = min(msat, vecmin(abs(@m.xdut.xmirror.xmi2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xmi2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
+  let msat = min(msat, vecmin(abs(@m.xdut.xmirror.xme1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xme1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
+  let msat = min(msat, vecmin(abs(@m.xdut.xmirror.xmc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xmc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
+  let msat = min(msat, vecmin(abs(@m.xdut.xmirror.xme2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xme2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
+  let msat = min(msat, vecmin(abs(@m.xdut.xmirror.xmc2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xmc2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
+  let msat = min(msat, vecmin(abs(@m.xdut.xmirror.xmld.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xmld.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
+  let msat = min(msat, vecmin(abs(@m.xdut.xmirror.xmb.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xmb.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
+  let msat = msat * 1000
+  let w = $msatw
+  let w = min(w, msat)
+  set msatw = "$&w"
 end
 
 if $dead eq 0
@@ -53,8 +83,10 @@ if $dead eq 0
   let dv_mv = $dvw
   let tail_vsd_mv = $vsdw
   let gate_margin_mv = $gmw
+  let tail_sat_mv = $tsatw
+  let mirror_sat_mv = $msatw
   print dv_code0_mv dv_code127_mv dv_code128_mv dv_code255_mv
-  print dv_mv tail_vsd_mv gate_margin_mv
+  print dv_mv tail_vsd_mv gate_margin_mv tail_sat_mv mirror_sat_mv
 
   * ladder share: codes 0, 128 and 255 should agree when switch resistance is negligible
   let dv_spread_mv = max(max($dv_0, $dv_128), $dv_255) - min(min($dv_0, $dv_128), $dv_255)
