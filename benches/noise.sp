@@ -6,6 +6,7 @@ STORB output noise density at VREF, code 128
 
 .control
 set num_threads=1
+set filetype=ascii
 op
 
 * live operating point
@@ -19,18 +20,20 @@ if (vr gt 1.12) and (vr lt 1.28) and (ratio gt 0.5) and (ratio lt 1.5) and (marg
   set live = 1
 end
 
-noise v(vref) vdda dec 20 10 1meg
+* the 1 kHz figure is summed from the per-device vectors by tools/noise_sum.py, because the kit
+* gives fully-on driver NMOS a negative channel noise that lowers ngspice's own total
+noise v(vref) vdda lin 1 1k 1k 1
 setplot noise1
-wrdata noise_density onoise_spectrum
+if $live eq 1
+  write noise_1k.raw all
+end
 
-* 20 points a decade from 10 Hz puts 1 kHz at index 40
-let f1k = frequency[40]
-let vn10 = onoise_spectrum[0]
-let vn1k = onoise_spectrum[40]
-if (abs(f1k - 1000) lt 1e-6) and ($live eq 1)
-  let vn_1k_nv = vn1k * 1e9
-  let vn_10_nv = vn10 * 1e9
-  print vn_1k_nv vn_10_nv
+noise v(vref) vdda dec 20 10 1meg
+setplot noise3
+wrdata noise_density onoise_spectrum
+if (abs(frequency[0] - 10) lt 1e-9) and ($live eq 1)
+  let vn_10_nv = onoise_spectrum[0] * 1e9
+  print vn_10_nv
 else
   echo "noise: operating point not live, no figures"
 end

@@ -46,20 +46,55 @@ xr3m r3l vss vss sky130_fd_pr__res_high_po_0p69 l=330
 * Q3, diode below B1
 xq3 vss vss eq3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* Q1 one unit, Q2 eight units, emitter followers at equal current
-xq1 vss bq1 e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2a vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2b vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2c vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2d vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2e vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2f vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2g vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2h vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+* Q1 four units, Q2 32 units, emitter followers at equal current; four units of Q1 halve the
+* pair's IS and beta mismatch and sit at the centre of Q2's array
+xq1_1 vss bq1 e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq1_2 vss bq1 e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq1_3 vss bq1 e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq1_4 vss bq1 e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_1 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_2 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_3 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_4 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_5 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_6 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_7 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_8 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_9 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_10 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_11 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_12 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_13 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_14 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_15 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_16 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_17 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_18 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_19 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_20 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_21 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_22 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_23 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_24 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_25 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_26 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_27 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_28 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_29 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_30 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_31 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2_32 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* input pair, weak inversion at 0.5 uA, 450 um2 each for offset, well on the tail
-xm2 d2 e2 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=90 l=5 ad=26.1 as=26.1 pd=180.6 ps=180.6
-xm1 d1 e1 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=90 l=5 ad=26.1 as=26.1 pd=180.6 ps=180.6
+* input pair, four 45/10 units a side in common centroid, 1800 um2 a side for 0.4 mV sigma;
+* the long channel keeps its output conductance, and so the systematic offset's drift, low; well on the tail
+xm1a d1 e1 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=45 l=10 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xm1b d1 e1 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=45 l=10 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xm1c d1 e1 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=45 l=10 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xm1d d1 e1 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=45 l=10 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xm2a d2 e2 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=45 l=10 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xm2b d2 e2 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=45 l=10 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xm2c d2 e2 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=45 l=10 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xm2d d2 e2 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=45 l=10 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * wire loads
 cw1 e1 vss 8f
