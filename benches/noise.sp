@@ -20,22 +20,23 @@ if (vr gt 1.12) and (vr lt 1.28) and (ratio gt 0.5) and (ratio lt 1.5) and (marg
   set live = 1
 end
 
-* the 1 kHz figure is summed from the per-device vectors by tools/noise_sum.py, because the kit
-* gives fully-on driver NMOS a negative channel noise that lowers ngspice's own total
-noise v(vref) vdda lin 1 1k 1k 1
-setplot noise1
-if $live eq 1
-  write noise_1k.raw all
-end
-
 noise v(vref) vdda dec 20 10 1meg
-setplot noise3
+setplot noise1
 wrdata noise_density onoise_spectrum
 if (abs(frequency[0] - 10) lt 1e-9) and ($live eq 1)
   let vn_10_nv = onoise_spectrum[0] * 1e9
   print vn_10_nv
 else
   echo "noise: operating point not live, no figures"
+end
+
+* the 1 kHz figure is summed from the per-device vectors by tools/noise_sum.py, because the kit
+* gives fully-on driver NMOS a negative channel noise that lowers ngspice's own total; a
+* one-point run makes a density plot only, noise3 after the sweep's two
+noise v(vref) vdda lin 1 1k 1k 1
+setplot noise3
+if $live eq 1
+  write noise_1k.raw all
 end
 .endc
 .end
