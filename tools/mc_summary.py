@@ -94,6 +94,7 @@ def main():
     parser.add_argument("--reuse", action="store_true", help="summarise an earlier run in --out")
     args = parser.parse_args()
 
+    args.out = args.out.resolve()
     status = 0 if args.reuse else simulate(args.samples, args.seed, args.out, args.jobs)
     runs, failed = collect(args.out)
     budget = budget_module()
