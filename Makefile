@@ -2,12 +2,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 TEMP ?= 27
+SEEDS ?= 40
+MC_SEED ?= 4711
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CORNERS := tt,ss_cold,ff_hot
 CROSSINGS := ss_hot,ss_cold_3v6,ff_cold,ff_hot_3v0,ss_cold_rlow,ff_hot_rhigh,sf_cold,fs_hot
 GDS := build/gds/storb_core.gds
 
-.PHONY: all deps sizing sim sim-pex corners layout layout-png pex trim trim-table test
+.PHONY: all deps sizing sim sim-pex corners layout layout-png pex trim trim-table test offset-budget mc
 
 all: sim
 
@@ -69,3 +71,11 @@ test: deps layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# offset by contributor at tt, 27 C, code 128
+offset-budget:
+	$(PYTHON) tools/offset_budget.py
+
+# trim bench over $(SEEDS) mismatch seeds at tt, ss_cold and ff_hot; MC_SEED= (empty) gives CI's seeds
+mc:
+	$(PYTHON) tools/mc_summary.py --samples $(SEEDS) $(if $(MC_SEED),--seed $(MC_SEED))

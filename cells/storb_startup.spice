@@ -1,10 +1,10 @@
 * storb_startup: injection into the mirror input until the core's own bias current is up
 .subckt storb_startup vdda vss gate k in
 
-* leaker, cut off with VSG = 0 once k reaches VDDA
+* leaker, cut off with VSG = 0 once k reaches VDDA; s has no pull-down of its own on k, because
+* one switched on at a middle k cut the injection while the reset could not take k below it
 xmlk s k vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsd s s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmso s k vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * injection at the leaker current, and a reference of 1.5 times a quarter of it against the
 * mirror's quarter-size sense output on k, so k rises only once the follower's own current,

@@ -61,18 +61,21 @@ CHAINS = (
 
 # Q1 at the centre of Q2 and a ring of dummies; Q3 takes one place in the ring
 PNP_ROWS = (
-    "D D D D D",
-    "D Q2 Q2 Q2 D",
-    "D Q2 Q1 Q2 Q3",
-    "D Q2 Q2 Q2 D",
-    "D D D D D",
+    "D D D D D D D D",
+    "D Q2 Q2 Q2 Q2 Q2 Q2 D",
+    "D Q2 Q2 Q2 Q2 Q2 Q2 D",
+    "D Q2 Q2 Q1 Q1 Q2 Q2 Q3",
+    "D Q2 Q2 Q1 Q1 Q2 Q2 D",
+    "D Q2 Q2 Q2 Q2 Q2 Q2 D",
+    "D Q2 Q2 Q2 Q2 Q2 Q2 D",
+    "D D D D D D D D",
 )
 PNP_NETS = {"Q1": ("e1", "bq1"), "Q2": ("e2", "b2"), "Q3": ("eq3", "vss")}
 # met3 track heights inside a PNP cell: bases on the edges of the base ring, emitters over the emitter
 PNP_TRACKS = {"bq1": 1.125, "e2": 2.3, "e1": 3.35, "eq3": 4.4, "b2": 5.575}
 
 # input pair in units of a quarter device, common centroid over two rows, dummies at the row ends
-PAIR_UNIT = dict(w=22.5, l=5)
+PAIR_UNIT = dict(w=45, l=10)
 PAIR_ROWS = ("D A B B A D", "D B A A B D")
 PAIR_NETS = {"A": ("e1", "d1"), "B": ("e2", "d2"), "D": ("tail", "tail")}
 PAIR_GAP = 1.5
@@ -393,7 +396,8 @@ def draw_pair(top, unit, left):
         for x in (outer[0] + ring_width / 2, outer[2] - ring_width / 2):
             square(top, LICON, x, y + 0.5, 0.17)
 
-    # n-tap strips along each row, joined to the ring, keep every p-diff within 15 um of a tap
+    # n-tap strips along each row and between its units, joined to the ring, keep every p-diff
+    # within 15 um of a tap
     for r in range(len(rows)):
         row_bottom = base + r * row_pitch
         for y in (row_bottom - 1.2, row_bottom + height + 0.7):
@@ -402,6 +406,14 @@ def draw_pair(top, unit, left):
             rect(top, LI, inner[0] - 0.1, y + 0.085, inner[2] + 0.1, y + 0.415)
             for x in range(int(inner[0]) + 1, int(inner[2])):
                 square(top, LICON, x + 0.5, y + 0.25, 0.17)
+        for c in range(1, len(rows[r])):
+            x = x_first + c * pitch_x - PAIR_GAP / 2
+            y0, y1 = row_bottom - 1.2, row_bottom + height + 1.2
+            rect(top, TAP, x - 0.25, y0, x + 0.25, y1)
+            rect(top, NSDM, x - 0.375, y0 - 0.125, x + 0.375, y1 + 0.125)
+            rect(top, LI, x - 0.165, y0, x + 0.165, y1)
+            for y in range(int(y0) + 2, int(y1) - 1):
+                square(top, LICON, x, y + 0.5, 0.17)
 
     block = Block(left)
     block.right = well[2]
