@@ -9,7 +9,7 @@ xcore rtop e1 e2 tail d1 d2 0 storb_core
 xamp d1 d2 gate 0 storb_amp
 xfollower gate vsrc fdrain 0 storb_follower
 xmirror vdda 0 pg tail e1 e2 gate sense storb_mirror
-xstartup vdda 0 gate sense pg storb_startup
+xstartup vdda 0 gate sense pg vref storb_startup
 cw1 vref 0 20f
 cw2 pg 0 10f
 cw3 gate 0 10f

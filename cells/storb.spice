@@ -5,7 +5,7 @@ xcore rtop e1 e2 tail d1 d2 vss storb_core
 xamp d1 d2 gate vss storb_amp
 xfollower gate vref pg vss storb_follower
 xmirror vdda vss pg tail e1 e2 gate sense storb_mirror
-xstartup vdda vss gate sense pg storb_startup
+xstartup vdda vss gate sense pg vref storb_startup
 
 * wire loads
 cw1 vref vss 20f
