@@ -33,4 +33,5 @@ rsd vddd_s vddd 10
 xdut vdda vddd 0 vref n0 n1 n2 n3 n4 n5 n6 n7 storb
 cload vref 0 2p
 btemp tk 0 v=temper
-.nodeset v(xdut.pg)={vdd-1.2} v(xdut.gate)=2.3 v(vref)=1.2
+.nodeset v(xdut.pg)={vdd-1.2} v(xdut.gate)=2.3 v(vref)=1.2 v(xdut.sense)={vdd}
++ v(xdut.e1)=1.3 v(xdut.e2)=1.3 v(xdut.tail)={vdd-0.6} v(xdut.rtop)=1.15

@@ -52,7 +52,7 @@ rsd vddd_s vddd 10
 
 cload vref 0 2p
 btemp tk 0 v=temper
-.nodeset v(pg)={vdd-1.2} v(gate)=2.3 v(vref)=1.2
+.nodeset v(pg)={vdd-1.2} v(gate)=2.3 v(vref)=1.2 v(sense)={vdd}
 
 .control
 set num_threads=1

@@ -89,7 +89,7 @@ foreach run 1 2 3 4 5
   reset
   save v(vref) v(vdda) v(xdut.xcore.b2) v(xdut.xcore.b1) v(xdut.gate) v(xdut.tail) v(tk) i(vdda)
   save @m.xdut.xstartup.xmlk.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xstartup.xminj.msky130_fd_pr__nfet_g5v0d10v5[id]
-  save @m.xdut.xstartup.xmpd1.msky130_fd_pr__pfet_g5v0d10v5[id]
+  save @m.xdut.xstartup.xmhp4.msky130_fd_pr__pfet_g5v0d10v5[id]
   tran 10n 60u
 
   * a failed measure keeps its old value, so each one starts from a value that fails
@@ -118,7 +118,7 @@ foreach run 1 2 3 4 5
   let inj = 1
   meas tran inj avg @m.xdut.xstartup.xminj.msky130_fd_pr__nfet_g5v0d10v5[id] from=55u to=60u
   let idle = 1
-  meas tran idle avg @m.xdut.xstartup.xmpd1.msky130_fd_pr__pfet_g5v0d10v5[id] from=55u to=60u
+  meas tran idle avg @m.xdut.xstartup.xmhp4.msky130_fd_pr__pfet_g5v0d10v5[id] from=55u to=60u
 
   * live point at the final code, and the final VREF within a tenth of the 1% band of the operating point
   let vexp = 1.2 + ($final - 128) * 0.625e-3
