@@ -4,6 +4,7 @@ CORNER ?= tt
 TEMP ?= 27
 SEEDS ?= 40
 MC_SEED ?= 4711
+JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CORNERS := tt,ss_cold,ff_hot
 CROSSINGS := ss_hot,ss_cold_3v6,ff_cold,ff_hot_3v0,ss_cold_rlow,ff_hot_rhigh,sf_cold,fs_hot
@@ -78,4 +79,4 @@ offset-budget:
 
 # trim bench over $(SEEDS) mismatch seeds at tt, ss_cold and ff_hot; MC_SEED= (empty) gives CI's seeds
 mc:
-	$(PYTHON) tools/mc_summary.py --samples $(SEEDS) $(if $(MC_SEED),--seed $(MC_SEED))
+	$(PYTHON) tools/mc_summary.py --samples $(SEEDS) --jobs $(JOBS) $(if $(MC_SEED),--seed $(MC_SEED))

@@ -14,7 +14,7 @@ cw1 vref 0 20f
 cw2 pg 0 10f
 cw3 gate 0 10f
 cw4 rtop 0 10f
-cw5 tail 0 500f
+cw5 tail 0 700f
 
 vlocal vref vsrc dc 0 ac 0
 ilocal 0 vref dc 0 ac 0

@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from storb import measure, spice, trim  # noqa: E402
 
 TRIM_TEMP_C = 27
-SWEEP = (-40, 125, 1)
+# 5 C steps: the bow of a trimmed part is a few mV over 165 C, so the box misses at most a few uV
+SWEEP = (-40, 125, 5)
 
 
 def deck(title, body, code, env):
@@ -69,18 +70,22 @@ def main():
 
     # trimmed part over temperature
     start, stop, step = SWEEP
-    body = (f"dc temp {start} {stop} {step}\nwrdata vref_temp v(vref)\n" + LIVE)
+    body = (f"dc temp {start} {stop} {step}\nwrdata vref_temp v(vref)\n" + LIVE
+            + f"set temp = {TRIM_TEMP_C}\nop\nlet vref_trim = v(vref)\nprint vref_trim\n")
     log = spice.run(deck("STORB trimmed VREF over temperature", body, code, env), folder, "trim_sweep")
-    found = spice.figures(log, ["vmin", "vmax", "rmin", "rmax", "margin"])
+    found = spice.figures(log, ["vmin", "vmax", "rmin", "rmax", "margin", "vref_trim"])
     if not live(found):
         raise spice.SimulationError(f"trimmed part not live over temperature: {found}")
     columns = measure.read_table(folder / "vref_temp")
     temps, volts = columns[0], columns[1]
     if len(temps) != (stop - start) // step + 1:
         raise spice.SimulationError(f"temperature sweep has {len(temps)} points")
-    at_trim = [v for t, v in zip(temps, volts) if abs(t - TRIM_TEMP_C) < 1e-6]
-    if len(at_trim) != 1:
-        raise spice.SimulationError("sweep has no point at 27 C")
+
+    # the trim temperature is off the sweep's grid, so its point comes from its own operating point
+    at_trim = [found["vref_trim"]]
+    if not abs(at_trim[0] - 1.200) < 0.08:
+        raise spice.SimulationError(f"trimmed VREF at {TRIM_TEMP_C} C is {at_trim[0]} V, not live")
+    temps, volts = temps + [TRIM_TEMP_C], volts + at_trim
 
     print(f"vref_meas_v = {vmeas:.6f}")
     print(f"code = {code}")

@@ -1,7 +1,7 @@
 STORB design review
 ===================
 
-The plan was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review found R1 to R8, the second C1 to C4. The table keeps each failing case with its severity, the fix or the reason for none, the run that covers it and its result so far. All results are schematic figures with junction areas and estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C). Runs named ``signoff run`` are ``signoff run signoff/storb.toml``; runs named ``signoff sim`` are single benches at the corners given.
+The plan was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review found R1 to R8, the second C1 to C4. The first cut was then reviewed as netlists, benches and waveforms, at crossings of the corners and over mismatch seeds that CI does not use, which found D1 to D11. D10 and D11 (figures through tested code, one runner and kit loader) are not taken up yet and stay listed. The table keeps each failing case with its severity, the fix or the reason for none, the run that covers it and its result so far. The results of R1 to C4 are the first cut's, on schematics with junction areas and estimated wire loads. The results of D1 to D9 come from the runs of 2026-12-25, with ``storb_core`` extracted from its layout. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C). Runs named ``signoff run`` are ``signoff run signoff/storb.toml``; runs named ``signoff sim`` are single benches at the corners given.
 
 .. list-table::
    :header-rows: 1
@@ -85,5 +85,59 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - ``stab`` prints 180° only while the smallest \|1 + T\| stays at or above 0.684, the least that a loop gain of -10 dB can give at any phase, and prints 0° otherwise. The peaking -20·log\|1 + T\| is a row of its own (global_peaking, at most 3.3 dB).
      - ``stab`` at codes 0, 127, 128 and 255 (``signoff run``)
      - Fixed in the measurement. Peak gain -2.9, -5.1 and -0.7 dB, at phases of -1° to -9° (negative feedback). Peaking 2.5, 2.0 and 3.2 dB, near 1.7 MHz. The margin at ff_hot is thin and stays with corner closure.
+   * - D1
+     - σ of the untrimmed VREF over K was 1.45 mV on CI's 20 seeds and about 1.05 mV on 200 others; 1.5 to 3% of parts exceeded 100 ppm/C after trim.
+     - blocks tc_box_mismatch
+     - Offset budget by contributor (``make offset-budget``, the kit's ``mult`` cutting mismatch outside one group): pair 0.92 mV, loads 0.62 mV, E1 and E2 sources 0.21 mV, the rest below 0.14 mV. The pair became four 45/10 µm units a side (1800 µm²), the loads 5/32 µm, Q1 and Q2 four and 32 units in common centroid.
+     - ``make offset-budget`` at tt (seeds 9001 to 9040); ``make mc SEEDS=40`` at tt, ss_cold and ff_hot; ``trim`` over CI's 20 seeds (``signoff run``)
+     - Met. Budget total 1.24 mV before and 0.68 mV after. σ/K and worst box over 40 seeds are in the README (Mismatch). CI's 20 seeds with the extracted core: worst box 62.2 ppm/C, trimmed VREF 1.1998 to 1.2003 V.
+   * - D2
+     - ``pm_global`` printed 180° or 0° on a threshold of a 40° loop; the smallest \|1 + T\| was 0.750 at tt and 0.694 at ff_hot near 1.7 MHz.
+     - blocks pm_global
+     - ``stab`` prints the smaller of the phase margin at every 0 dB crossing and 2·asin(min\|1 + T\|/2), and both loops' gain margins. The tail, E1, E2 and the start-up sense take their gates from a line filtered near 40 kHz. The Miller capacitor went from 17 × 17 to 26 × 26 µm, because the resized core's first-stage mirror pole sits lower (36.7° at ff_hot before).
+     - ``stab`` at codes 0, 127, 128, 255 at every corner (``signoff run``)
+     - Met. pm_global 50.9°, 52.0° and 49.6°; first-cut cells under the new figure gave 44.0°, 46.5° and 40.7°. Peaking 1.1 to 1.5 dB.
+   * - D3
+     - NaN and negative thermal noise of fully-on driver NMOS made the noise total read low, and the breakdown missed Q1's base-current flicker noise.
+     - hides the noise figure
+     - ``noise`` sums only finite, non-negative per-device contributions at 1 kHz and prints how many it left out (``tools/noise_sum.py``, with tests). The README names the contributors.
+     - ``noise`` at every corner (``signoff run``)
+     - Fixed. 1363, 1353 and 1364 nV/√Hz, equal to ngspice's own total; eight NaN driver terms left out. Largest source Q1 (500 nV/√Hz a unit). The stretch row stays unmet.
+   * - D4
+     - The leaker was not cut off (1 to 44 nA), the injection ended before the follower conducted, VREF overshot to 1.48 V, and ss_cold took 18.1 µs at code 0.
+     - costs margin on startup_time
+     - New start-up: the release compares the mirror's sense current after the gf filter with a reference of 1.08 times the injection's share and is held while VREF is low; the leaker's gate is pulled to VDDA once released. ``startup`` runs codes 0, 128 and 255, VDDD late and a code step, each checked live and at its final VREF.
+     - ``startup`` at every corner (``signoff run``); a dropout of VDDA to 0 V for 3 µs at full supply (``signoff sim`` at the three corners, a scratch bench)
+     - Met. 11.7, 15.9 and 7.7 µs. Leaker below 1e-4 nA, the hold's pull-up 3, 0.01 and 45 nA. The core restarted after the dropout at every corner.
+   * - D5
+     - A code step from 128 to 127 dipped VREF by 211 mV (tt) and swung it by +239/-366 mV (ff_hot).
+     - could restart the core at power-up
+     - Rows code_step_dip (at most 80 mV, inside the live window) and code_step_settling (at most 20 µs). Drivers with 2 µs edges from chains of series devices, sequenced so a switch opens before the others close.
+     - ``startup`` code step at every corner (``signoff run``)
+     - Met. Dip 52.6, 31.9 and 62.1 mV, settling 3.4, 4.8 and 0.3 µs.
+   * - D6
+     - Closed switches' on-resistance follows VDDA through the driver supply: PSRR at 10 Hz 80.4 dB at code 128 against 96.1 dB at code 255.
+     - blocks trim_psrr_agreement
+     - Two attempts recorded. The switch share is about 80 µV/V at tt; a driver supply set by a copy of the string current cut it to 9 µV/V but put an n-well at VDDA in the trim cell and was not kept. With an ideal driver supply the spread stays 3.1 dB at tt and 17.8 dB at ss_cold (first cut) from Q2's base current following VDDA, so the row also needs the core and mirror.
+     - ``psrr`` at codes 0, 128, 255 (``signoff run``, row trim_psrr_agreement)
+     - Open, listed. 7.4 dB at tt and 3.2 dB at ss_cold against 2 dB.
+   * - D7
+     - tail_headroom (100 mV) was below the tail's own VDSsat, and the mirror's main devices sat 50 mV above VDSsat at ss_cold unwatched.
+     - could hide a starved tail or mirror
+     - ``line`` prints VSD - VDSsat of the tail and the least of the mirror's devices; rows tail_saturation and mirror_saturation (at least 50 mV, about two thermal voltages). The cascode bias device was made weaker.
+     - ``line`` at every corner (``signoff run``)
+     - Met. Tail 483, 148 and 971 mV, mirror 354, 240 and 124 mV.
+   * - D8
+     - No well-to-substrate junction on the switch wells (VREF) and the pair's well (tail).
+     - understates the load on VREF and the tail
+     - Estimated capacitance from the PNP's collector-junction terms: eight 40 fF on VREF in ``storb_trim``, 700 fF on the tail in ``storb`` from the drawn well (79 × 111 µm), which extraction does not give.
+     - every bench (``signoff run``)
+     - Fixed.
+   * - D9
+     - The trim bench called trimmed parts near codes 0 and 255 dead, the procedure's error grew to +1.8 mV (tt) and +2.5 mV (ss_cold) at code 255, a rail code was not flagged, and ``make trim`` passed the reading through the shell.
+     - costs margin on vref_trimmed
+     - Live window on 1.200 V after trim. The intercept V0 and Rs are fitted over forced offsets spanning readings of 1.12 to 1.28 V, because an offset moves the string current and VB1 with it. A rail code missing by more than half a step prints ``rail_miss = 1`` and exits 3. ``make trim`` hands the reading over in the environment.
+     - ``tests/test_trim.py``; ``trim`` (``signoff run``); forced offsets at tt and ss_cold (a scratch script)
+     - Fixed. Worst error at the range edges +0.34 mV (tt) and -1.05 mV (ss_cold), from +1.71 and +1.84 mV.
 
 R5, core forced off. The follower gate was tied to VSS in a copy of the top level and of the ``stab`` wiring, and ``line``, ``psrr``, ``stab``, ``noise``, ``core``, ``trim`` and ``startup`` were run at tt. VREF sat at 30 µV to 0.1 V. ``line``, ``psrr``, ``stab``, ``noise``, ``core`` and ``startup`` logged that the operating point was not live and printed no figures, although the dead circuit gave 67.5 to 73.6 dB of PSRR at 10 Hz, which would have passed the 54 dB row. ``trim`` stopped with "reading taken from a dead operating point". Every row of the configuration was reported as not measured.

@@ -9,11 +9,12 @@ One amplifier does all the work. A 1:8 pair of pnp_05v5_W3p40L3p40 emitter follo
 ```
  VDDA ─────┬──────────────────┬────────────────────────────────────────────┐
            │                  │                                            │
-     storb_startup      storb_mirror: input diode (pg) ──► tail, E1, E2,   │
-     leaker off once    second-stage load (gate low-passed), cascode bias  │
-     the gate is up           │ tail           │ IE1       │ IE2           │
+     storb_startup      storb_mirror: input diode (pg) ──► filtered line gf│
+     leaker and injection     ──► tail, E1, E2, start-up sense; second-    │
+     until the follower's     stage load (gate low-passed), cascode bias   │
+     own current is up        │ tail           │ IE1       │ IE2           │
            │ injects          ▼                ▼           ▼               │
-           └──────► pg   storb_core: PMOS pair ◄── Q1 (1 unit)  Q2 (8 units)
+           └──────► pg   storb_core: PMOS pair ◄── Q1 (4 units)  Q2 (32 units)
                               │ d1, d2                                     │
                               ▼                                            │
                         storb_amp: NMOS load ─► M5 ─► gate ─► storb_follower (drain = pg)
@@ -21,23 +22,25 @@ One amplifier does all the work. A 1:8 pair of pnp_05v5_W3p40L3p40 emitter follo
                                                                   ▼
    VREF ── storb_trim ── R2 ── B2 ── R1 ── B1 ──┬── R4 ── Q3      VREF ──► 2 pF
             ▲ TRIM[7:0] on VDDD                 └── R3 ── VSS
-            └ storb_trim_bit: level shift to a filtered VDDA
+            └ storb_trim_bit: level shift to a filtered VDDA, sequenced switch edges
 ```
 
-VREF ≈ β·VBE3 + K·ΔVBE, where β = R3/(R3 + R4) ≈ 0.974 and K = 1 + (R2 + Rtrim)/R1 + (R3 ∥ R4)/R1 ≈ 11. The string current is ΔVBE/R1, 0.985 µA at tt and 27 C (printed by `make trim-table`), and the whole reference draws 6.0 µA at tt (`startup`).
+VREF ≈ β·VBE3 + K·ΔVBE, where β = R3/(R3 + R4) ≈ 0.974 and K = 1 + (R2 + Rtrim)/R1 + (R3 ∥ R4)/R1 ≈ 10.75. The string current is ΔVBE/R1, 0.97 µA at tt and 27 C (`make trim-table`), and the whole reference draws 5.9 µA at tt (`startup`).
 
 ## Blocks
 
 | cell | contents |
 |---|---|
-| `storb_core` | Q1, Q2 (eight instances), Q3, R1 to R4, the base resistor of Q1 and the PMOS input pair (90/5 µm each, weak inversion, well on the tail) |
-| `storb_amp` | NMOS mirror load, second stage M5 (weak inversion) and Miller compensation with a nulling resistor |
+| `storb_core` | Q1 (four units), Q2 (32 units) and Q3, all pnp_05v5_W3p40L3p40; R1 to R4 and the base resistor of Q1; the PMOS input pair, four 45/10 µm units a side in weak inversion with the well on the tail. Drawn (`layout/storb_core.py`). |
+| `storb_amp` | NMOS mirror load (5/32 µm a side, two devices in series), second stage M5 in weak inversion, and Miller compensation (26 × 26 µm MIM) with a nulling resistor |
 | `storb_follower` | NMOS source follower, VREF at its source, drain into the mirror input |
-| `storb_mirror` | cascoded PMOS current amplifier for the global loop, with the second-stage load's gate low-passed near 100 kHz |
-| `storb_startup` | leaker gated by the follower gate, release sense on the mirror's bias current, injection into the mirror input |
-| `storb_trim` | binary ladder of res_high_po_2p85 units (625 Ω, 0.625 mV a step) at the VREF end, each segment shorted by a transmission gate with its PMOS well on VREF, plus the RC filter that supplies the drivers |
-| `storb_trim_bit` | VDDD to filtered-VDDA level shifter and switch drivers of one bit |
-| `storb` | top level, which wires the blocks |
+| `storb_mirror` | cascoded PMOS current amplifier of the global loop; the tail, E1, E2 and the start-up sense take their gates from the line gf, low-passed near 40 kHz, and the second-stage load's gate is low-passed near 100 kHz |
+| `storb_startup` | leaker, injection into the mirror input, release when the sensed current exceeds the injection's own share, and a hold on the release node while VREF is low |
+| `storb_trim` | binary ladder of res_high_po_2p85 units (625 Ω, 0.625 mV a step) at the VREF end, each segment shorted by a transmission gate with its PMOS well on VREF, the wells' junction capacitance, and the RC filter that supplies the drivers |
+| `storb_trim_bit` | VDDD to filtered-VDDA level shifter and switch drivers of one bit, whose chains of series devices give 2 µs gate edges that open a switch before the others close |
+| `storb` | top level, which wires the blocks and carries the estimated wire loads and the pair's well capacitance |
+
+The start-up holds no current once the core runs. At power-up its node k is low, so the leaker feeds the injection into the mirror input. The mirror's quarter-size sense output, taken after the gf filter, charges k against a reference of 1.08 times a quarter of the injection, so k rises only once the follower adds its own current. Until VREF is up, an NMOS on VREF keeps k low, because a core stalled at a low VREF can already carry some string current. Once k reaches VDDA the leaker has no gate drive (`leak_na`, below 1e-4 nA at every corner). After a collapse VREF and the follower gate fall, the hold pulls k low and the start-up runs again.
 
 The trim register `storb_trim_reg` (SystemVerilog on sky130hd, VDDD domain) is not written yet. Its serial protocol is fixed here so that the RTL, its testbench and the tester program share one definition:
 
@@ -63,34 +66,41 @@ A tester sends eight CLK pulses with the code on SDI, stops CLK or keeps it runn
 
 ## Results
 
-All figures below come from `signoff run signoff/storb.toml` on the schematic netlists with junction areas and estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. Corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high resistors and capacitors) and ff_hot (ff, 3.6 V, 125 C, low resistors and capacitors). Line, PSRR and stability figures are the worst over codes 0, 127, 128 and 255.
+The figures below come from one `signoff run signoff/storb.toml` on 2026-12-25 (the run of `make test`). `storb_core` is simulated as extracted from its layout, the other blocks from their netlists with junction areas and estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high resistors and capacitors) and ff_hot (ff, 3.6 V, 125 C, low resistors and capacitors). Line, PSRR and stability figures are the worst over codes 0, 127, 128 and 255, start-up figures the worst over codes 0, 128 and 255.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| VREF, untrimmed, code 128 | 1.200 V typical | 1.2006 V | 1.1953 V | 1.1953 V | startup |
-| VREF after trim, 27 C | 1.197 to 1.203 V | 1.19998 V | 1.20024 V | 1.19996 V | trim |
-| box TC after trim | ≤ 50 ppm/C | 24.5 | 29.4 | 28.1 | trim |
-| box TC after trim, 20 seeds | ≤ 100 ppm/C | 27.5 to 100.6 (not met) | | | trim, tt |
-| VREF after trim, 20 seeds | 1.197 to 1.203 V | 1.1998 to 1.2004 V | | | trim, tt |
-| line regulation 3.0 to 3.6 V | ≤ 1.2 mV | 0.062 mV | 0.146 mV | 0.111 mV | line |
-| PSRR at 10 Hz | ≥ 54 dB (extracted core) | 80.4 dB | 80.6 dB | 78.3 dB | psrr |
-| PSRR at 100 kHz | ≥ 36 dB (extracted core) | 45.4 dB | 45.7 dB | 47.3 dB | psrr |
-| start-up after a 10 µs ramp | ≤ 20 µs to 1% | 11.1 µs | 16.6 µs | 8.5 µs | startup |
-| start-up with VDDD 4 µs late | ≤ 20 µs | 4.1 µs | 12.1 µs | 3.4 µs | startup |
-| phase margin, local loop | ≥ 45° | 54.2° | 58.6° | 51.7° | stab |
-| phase margin, global loop | ≥ 45° | 180° | 180° | 180° | stab |
-| peaking of the global loop | ≤ 3.3 dB | 2.5 dB | 2.0 dB | 3.2 dB | stab |
-| supply current | ≤ 40 µA typical | 6.0 µA | 4.3 µA | 8.8 µA | startup |
-| leaker current, running | none set | 1.0 nA | 0.01 nA | 32 nA | startup |
-| tail VSD | ≥ 100 mV | 618 mV | 246 mV | 1164 mV | line |
-| gate-drive margin | ≥ 150 mV | 294 mV | 207 mV | 418 mV | line |
-| core box at 1.200 V | ≤ 5 mV | 4.86 mV (V0 = 1.2008 V) | | | core |
-| noise at 1 kHz (stretch) | ≤ 200 nV/√Hz | 1741 nV/√Hz (not met) | 1739 | 1741 | noise |
-| box TC at typical (stretch) | ≤ 25 ppm/C | 24.5 | | | trim |
+| VREF, untrimmed, code 128 | 1.200 V typical | 1.1940 V | 1.1910 V | 1.1868 V | startup |
+| VREF after trim, 27 C | 1.197 to 1.203 V | 1.2000 V | 1.2000 V | 1.2002 V | trim |
+| box TC after trim | ≤ 50 ppm/C | 23.5 | 27.4 | 23.9 | trim |
+| box TC after trim, CI's 20 seeds | ≤ 100 ppm/C | 21.3 to 62.2 | | | trim, tt |
+| VREF after trim, CI's 20 seeds | 1.197 to 1.203 V | 1.1998 to 1.2003 V | | | trim, tt |
+| line regulation 3.0 to 3.6 V | ≤ 1.2 mV | 0.082 mV | 0.050 mV | 0.130 mV | line |
+| PSRR at 10 Hz, extracted core | ≥ 54 dB | 77.8 dB | 72.3 dB | 76.2 dB | psrr |
+| PSRR at 100 kHz, extracted core | ≥ 36 dB | 46.2 dB | 45.9 dB | 47.4 dB | psrr |
+| start-up after a 10 µs ramp | ≤ 20 µs to 1% | 11.7 µs | 15.9 µs | 7.7 µs | startup |
+| start-up with VDDD 4 µs late | ≤ 20 µs | 15.1 µs | 11.3 µs | 3.6 µs | startup |
+| code step 128 to 127, dip | ≤ 80 mV | 52.6 mV | 31.9 mV | 62.1 mV | startup |
+| code step 128 to 127, settling | ≤ 20 µs | 3.4 µs | 4.8 µs | 0.3 µs | startup |
+| phase margin, local loop | ≥ 45° | 72.6° | 75.1° | 70.6° | stab |
+| phase margin, global loop | ≥ 45° | 50.9° | 52.0° | 49.6° | stab |
+| peaking of the global loop | ≤ 3.3 dB | 1.3 dB | 1.1 dB | 1.5 dB | stab |
+| supply current | ≤ 40 µA typical | 5.9 µA | | | startup |
+| tail VSD | ≥ 100 mV | 654 mV | 273 mV | 1214 mV | line |
+| tail VSD - VDSsat | ≥ 50 mV | 483 mV | 148 mV | 971 mV | line |
+| mirror VSD - VDSsat, least device | ≥ 50 mV | 354 mV | 240 mV | 124 mV | line |
+| gate-drive margin | ≥ 150 mV | 304 mV | 215 mV | 431 mV | line |
+| spread of line regulation, codes 0, 128, 255 | ≤ 0.1 mV | 0.049 mV | 0.034 mV | | line |
+| spread of PSRR at 10 Hz, codes 0, 128, 255 | ≤ 2 dB | 7.4 dB (not met) | 3.2 dB (not met) | | psrr |
+| core box at 1.200 V | ≤ 5 mV | 4.64 mV (V0 = 1.2016 V) | | | core |
+| noise at 1 kHz (stretch) | ≤ 200 nV/√Hz | 1363 nV/√Hz (not met) | 1353 | 1364 | noise |
+| box TC at typical (stretch) | ≤ 25 ppm/C | 23.5 | | | trim |
 
-Noise at 1 kHz is set by the first stage. A one-point `.noise` at 1 kHz with per-device output, run on a copy of the `noise` bench at tt, puts 0.66 µV/√Hz at VREF from each NMOS load device (M3, M4; flicker 0.52, channel 0.41), 0.31 µV/√Hz from each input-pair device, 0.16 µV/√Hz from each of three base-resistor units and 0.10 µV/√Hz from each emitter-current source. The loads run in strong inversion for offset, so their gm is a large fraction of the pair's. The total hardly moves between corners (1739 to 1741 nV/√Hz) because the PTAT bias keeps the weak-inversion gm nearly constant while the contributions shift. The stretch row needs several times the bias current and is printed, not chased.
+`signoff run signoff/storb_core.toml` holds the drawn core alone: zero DRC errors in KLayout's and Magic's decks, an LVS match, and PSRR at 100 kHz with the extracted core at every corner.
 
-The PSRR rows of the specification apply to the extracted core. The figures here are schematic figures and stand in until the core is drawn. Everything not met or not built yet is listed, with its best figure and reason, in `signoff/pending`.
+Noise at 1 kHz is the root of the sum of the physical per-device contributions of a one-point `.noise` at 1 kHz (`tools/noise_sum.py`). The eight channel-noise terms of the fully-on driver NMOS in `storb_trim_bit` are NaN in the kit's models and are left out and counted (`vn_1k_left_out`); they do not reach VREF, and the sum equals ngspice's own total. At tt (the run above) the largest sources are Q1's four units at 500 nV/√Hz each, base-current flicker noise (the kit's AF is 1.3) turned into a voltage by RB and the string, then each load device of the first stage at 309 nV/√Hz. The stretch row needs several times the bias current and is printed, not chased.
+
+Everything not met or not built yet is listed, with its best figure and reason, in `signoff/pending`.
 
 ## Trim
 
@@ -100,29 +110,60 @@ The tester reads VREF once at code 128 and 27 C and programs the code that
 make trim VREF_MEAS=1.2143
 ```
 
-prints. The procedure predicts VREF at every code as VB1 + (VREF_MEAS - VB1)·(Rs + R(code))/(Rs + R(128)), where R(code) is the ladder resistance from the 256-code table `trim/ladder_tt.csv` and VB1 and Rs are fitted constants in `trim/constants.toml`. Both files are generated at typical by `make trim-table` and are the only data the procedure uses, at every corner and seed, exactly as a tester would. A missing, garbled or out-of-range reading stops the procedure with a message and a non-zero exit, and nothing is written.
+prints. The procedure predicts VREF at every code as V0 + (VREF_MEAS - V0)·(Rs + R(code))/(Rs + R(128)), where R(code) is the ladder resistance from the 256-code table `trim/ladder_tt.csv`, and V0 and Rs are constants in `trim/constants.toml`. An input offset moves the string current, and VB1 with it, so V0 and Rs are fitted over runs with a forced offset that span readings of 1.12 to 1.28 V. Both files are generated at typical by `make trim-table` and are the only data the procedure uses, at every corner and seed, exactly as a tester would.
+
+| output | meaning |
+|---|---|
+| `code` | the code to program |
+| `vref_pred_v` | predicted VREF at that code |
+| `miss_mv` | predicted VREF less 1.200 V |
+| `rail_miss` | 1 when the code is 0 or 255 and still misses by more than half a step; the command then also writes RAIL MISS and exits with status 3 |
+
+A missing, garbled or out-of-range reading stops the procedure with a message and status 1, and a reading beyond one step past a rail is refused. `make trim` hands the reading to the procedure through the environment, so nothing in it is evaluated by the shell.
+
+## Layout
+
+`layout/storb_core.py` draws `storb_core` with gdstk. The PNPs are the kit's `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` cell from its GDS, in an 8 × 8 array: Q1's four units at the centre of Q2's 32, Q3 in the ring of 27 dummies. The resistors are res_high_po_0p69 bars of one width in arrays with a dummy at each end and a p-tap guard ring: R1, R4 and the base resistor interleaved in one array of 27.5 µm units, the base resistor's 13 µm unit in a short array of its own, R2 in one of 83 µm units and R3 in one of 330 µm units. The input pair is four 45/10 µm units a side in common centroid over two rows (D A B B A D over D B A A B D) in one n-well on the tail, with an n-tap ring and n-tap strips between the units. The resistor arrays and the pair's units come from the kit's Magic device generators, written to GDS at build time. The script places them and draws the straps (met3 across, met2 down), the guard rings and the port labels on met3. The core measures 221 × 361 µm.
+
+![storb_core](doc/storb_core_layout.png)
+
+The picture is drawn by `make layout-png`.
+
+## Mismatch
+
+MC_TABLE
+
+## Corners and crossings
+
+CROSS_TABLE
 
 ## Use
 
-Two commands cover the normal work:
-
-```
-make sim CORNER=tt TEMP=27    # start-up, DC over temperature, PSRR and .noise on the whole reference
-make test                     # unit tests, then signoff run on each configuration, then the open items
-```
-
-`make sizing` writes gm/ID tables of the devices and lengths that the netlists use into `build/sizing`. `make trim-table` regenerates the ladder table and the trim constants after a change to the core or the ladder.
-
-The project needs these tools on the machine:
+A fresh machine needs the tools below, all found on `PATH` or under `PDK_ROOT`, and the Python packages of `requirements.txt`, which `make deps` installs.
 
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
-| SKY130 (`sky130A` under `PDK_ROOT`) | device models |
-| Python 3.11 with pytest (`requirements.txt`) | trim procedure, measurement code and its tests |
+| SKY130 (`sky130A` under `PDK_ROOT`) | device models, the PNP's layout and Magic's technology |
+| Magic 8.3 | the device generators of the layout |
+| KLayout | the layout picture |
+| Python 3.11 with pytest and gdstk (`requirements.txt`) | trim procedure, measurement code, layout script and their tests |
 
-The current verdict is SIGNOFF OPEN: every failed item is on the pending list, and nothing is signed off. `.ci/run` installs what the tests use and runs `make test`.
+The main commands:
+
+```
+make deps                     # Python packages
+make sim CORNER=tt TEMP=27    # start-up, DC over temperature, PSRR and .noise on the schematic
+make layout                   # build/gds/storb_core.gds
+make pex                      # build/extracted/storb_core.spice
+make sim-pex                  # the benches of make sim with the extracted core
+make test                     # unit tests, then signoff run on each configuration, then the open items
+```
+
+`make sim` and `make sim-pex` print every figure and exit 0 once their benches ran, whether or not the rows are met; a bench that gives no figures makes them fail. `make corners` runs every bench at the sign-off corners and the shortest benches at eight crossings, and `make mc SEEDS=40` the trim bench over 40 seeds at three corners. `make offset-budget` prints the offset by contributor, `make sizing` writes gm/ID tables into `build/sizing`, and `make trim-table` regenerates the ladder table and the trim constants after a change to the core or the ladder.
+
+The current verdict of `signoff/storb.toml` is SIGNOFF OPEN: every failed item is on the pending list, and nothing is signed off. `signoff/storb_core.toml` passes. `.ci/run` installs what the tests use and runs `make test`.
 
 ## Files
 
@@ -131,8 +172,10 @@ The current verdict is SIGNOFF OPEN: every failed item is on the pending list, a
 | `cells/` | one SPICE subcircuit a block |
 | `benches/` | ngspice decks (`startup`, `line`, `psrr`, `stab`, `noise`, `core`), the `trim` command bench and the ladder bench |
 | `storb/` | trim procedure, measurement code and the ngspice runner of the command benches |
-| `tools/` | gm/ID tables, ladder table and trim constants generators |
+| `tools/` | gm/ID tables, ladder table and trim constants generators, offset budget, mismatch summary, noise sum and corner table |
+| `layout/` | layout script of `storb_core` and its picture script |
+| `sweeps/` | corner crossings of `make corners`, outside sign-off |
 | `trim/` | generated ladder table and trim constants |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations of the reference and the drawn core, locked limits and the pending list |
 | `tests/` | unit tests, their cases and the planted faults |
 | `doc/` | design review table and design notes |

@@ -34,4 +34,42 @@ Line regulation at tt read 0.24 mV at code 128 and 0.02 mV at code 255, and VREF
 
 ## Tail-gate filter tried against the global loop's peak
 
-Filtering the tail device's gate as well (sharing the load-gate filter, in a copy of the cells, with `signoff sim` running `stab` at ff_hot and `startup` at ss_cold) cut the global loop's peak gain at ff_hot from -0.7 dB to -19.7 dB and its peaking to 0.9 dB, and raised the local phase margin to 57.5°. It also slowed start-up at ss_cold from 16.6 µs to 36 µs and let a code step from 128 to 127 collapse the core there. Filtering the tail and both emitter outputs together stopped the core from starting at ss_cold at all. The change was not kept. The start-up circuit has to drive the filtered node before such a filter can go in.
+Filtering the tail device's gate as well (sharing the load-gate filter, in a copy of the cells, with `signoff sim` running `stab` at ff_hot and `startup` at ss_cold) cut the global loop's peak gain at ff_hot from -0.7 dB to -19.7 dB and its peaking to 0.9 dB, and raised the local phase margin to 57.5°. It also slowed start-up at ss_cold from 16.6 µs to 36 µs and let a code step from 128 to 127 collapse the core there. Filtering the tail and both emitter outputs together stopped the core from starting at ss_cold at all. The change was not kept then. It went in later (the gf line, near 40 kHz, on the tail, E1, E2 and the start-up sense) together with a start-up that senses the current after the filter; see the entries below.
+
+## Start-up that deadlocked when it injected into the follower gate
+
+A first version of the new start-up pushed current into the follower gate. With no tail current the amplifier was dead, the rising gate lifted d1 through the Miller capacitor, and M5 sank the whole 7.5 µA injection, so the gate stuck at 1.3 V. The injection goes into the mirror input.
+
+## Release on the raw mirror current
+
+Sensing the mirror input directly released the start-up on the load's charging current. With VDDD late the core then collapsed, and start-up took 26.7 µs at tt and 30.8 µs at ss_cold (`signoff sim ... startup`). The sense is now a cascoded quarter-size copy taken after the gf filter, against a reference above the injection's own share of it.
+
+## Start-up states that DC analysis found
+
+Three operating points other than the running one turned up once the core was extracted and resized. Each was a real equilibrium, not solver noise.
+
+- A pull-down of the injection node s, gated by k, switched on at a middle k. The reset stack, gated by a collapsed follower gate, could not take k below about 1.3 V, so the injection stayed off and VREF sat near 0 V. It showed as a line sweep at tt that jumped between 0.03 V and 1.7 V, and as the trim fit's forced-offset sweep collapsing. The pull-down was removed.
+- With the reference at 1.5 times the injection's share, a running core whose follower current stayed below half the injection (0.77 against 3 µA) was held with the injection on and VREF 18 mV high. The trim bench's temperature sweep found it on one of CI's seeds at tt between -22 and -13 C (121 ppm/C). The reference is now 1.08 times the share.
+- At ss_cold, with VDDD present from the start, the sense released while VREF had stalled near 0.5 V, and VREF reached only 0.74 V at 40 µs (a scratch bench with the dropout stimulus). An NMOS on VREF now holds k low until VREF is up, and the same hold re-arms the start-up after a collapse in place of the reset stack.
+
+A temperature sweep in ngspice solves each point afresh, so the DC benches also set the sense net to VDDA, with e1, e2, the tail and the top of the string, as node sets. A weaker leaker (one fifth, then half of the current) was tried against the second state and broke start-up at tt and at ss_cold (32 µs, and a 1 V dip on a code step). It was not kept.
+
+## Global loop after the core resize
+
+The resized core took pm_global to 41.7° at tt and 36.7° at ff_hot, with the local loop's gain margin down to 5.3 dB (`signoff sim ... stab`). The longer loads and the larger pair lower the first stage's mirror pole. A 28 × 28 µm Miller capacitor gave 50.5° at ff_hot but slowed the start-up with VDDD late to 18.7 µs at tt. 26 × 26 µm gives 49.6° and 15.1 µs.
+
+## Loads longer than the kit's bins
+
+A single 5/32 µm load gave "could not find a valid modelname", because the g5v0d10v5 models stop at L = 20 µm. Each side is two 5/16 µm devices in series. Loads of 2.5/32 µm were also tried; they raised the systematic offset to 1.7 mV and the core box to 7.5 to 8.3 mV at tt, and were not kept.
+
+## Code step and the driver edges
+
+With an ideal, ripple-free driver supply the code step still dipped VREF by 215 mV at tt, so the filtered supply was not the cause. The dip came from the switches' channel charge, from a 10 ns spike coupled through the drivers, and from the ladder passing through intermediate codes while the bits moved at different moments. The drivers now ramp the gates over about 2 µs through chains of series devices, with the switch at the output end of each chain (at the rail end the chain nodes floated), so that each switch opens early and closes late. A wider switch PMOS for charge balance gave no better dip once the edges were sequenced, and was dropped.
+
+## Extracted core and the start of a DC sweep
+
+With the extracted core, the line bench's sweep from 3.0 V at tt failed Newton, gmin and source stepping at its first point, and ngspice carried on from a transient fallback with VREF jumping between 0.6 and 2 V. The live checks refused the figures. The node sets above made the first point converge.
+
+## Decks run outside signoff
+
+Hand-run decks without `set ngbehavior=hsa` gave PSRR at 10 Hz 4 to 23 dB away from the same decks under signoff. Scratch runs copy signoff's run folder and its settings.
