@@ -1,6 +1,5 @@
 """Trim bench: one reading at code 128 and 27 C, the product trim procedure, then VREF
 from -40 to 125 C at the code it chose."""
-import os
 import sys
 from pathlib import Path
 

@@ -90,7 +90,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - blocks tc_box_mismatch
      - Offset budget by contributor (``make offset-budget``, the kit's ``mult`` cutting mismatch outside one group): pair 0.92 mV, loads 0.62 mV, E1 and E2 sources 0.21 mV, the rest below 0.14 mV. The pair became four 45/10 µm units a side (1800 µm²), the loads 5/32 µm, Q1 and Q2 four and 32 units in common centroid.
      - ``make offset-budget`` at tt (seeds 9001 to 9040); ``make mc SEEDS=40`` at tt, ss_cold and ff_hot; ``trim`` over CI's 20 seeds (``signoff run``)
-     - Met. Budget total 1.24 mV before and 0.68 mV after. σ/K and worst box over 40 seeds are in the README (Mismatch). CI's 20 seeds with the extracted core: worst box 62.2 ppm/C, trimmed VREF 1.1998 to 1.2003 V.
+     - Met. Budget total 1.24 mV before and 0.68 mV after. 40 seeds, extracted core: σ/K 0.497, 0.504 and 0.488 mV, worst box 46.4, 55.6 and 45.2 ppm/C, every seed live. CI's 20 seeds: worst box 62.2 ppm/C, trimmed VREF 1.1998 to 1.2003 V.
    * - D2
      - ``pm_global`` printed 180° or 0° on a threshold of a 40° loop; the smallest \|1 + T\| was 0.750 at tt and 0.694 at ff_hot near 1.7 MHz.
      - blocks pm_global

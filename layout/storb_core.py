@@ -135,7 +135,6 @@ class Block:
     def __init__(self, left):
         self.left = left
         self.right = left
-        self.bottom = 0.0
         self.pins = []
 
     def pin(self, net, x, y):
@@ -214,12 +213,9 @@ def draw_resistors(top, cell, array, left):
         raise RuntimeError(f"{cell.name}: {len(pads)} met1 pads for {len(bars)} bars")
     ring = boxes(cell, LI)
     (cx0, cy0), (cx1, cy1) = cell.bounding_box()
-    joins = {"top": 0, "bottom": 0}
-    for group, _, _ in CHAINS:
-        count = bars.count(group)
-        joins["bottom"] += count // 2
-        joins["top"] += max(count - 1, 0) // 2
-    channel_bottom = joins["bottom"] * TRACK_PITCH + 1.0
+    # room below the array for one track a join at the lower ends
+    joins_below = sum(bars.count(group) // 2 for group, _, _ in CHAINS)
+    channel_bottom = joins_below * TRACK_PITCH + 1.0
     ox = left - cx0
     oy = channel_bottom - cy0
     top.add(gdstk.Reference(cell, (ox, oy)))

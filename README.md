@@ -131,7 +131,15 @@ The picture is drawn by `make layout-png`.
 
 ## Mismatch
 
-MC_TABLE
+`make mc SEEDS=40` (run on 2026-12-25, seeds 47110001 to 47110040 drawn by `--seed 4711`, none of them CI's) runs the `trim` bench with the extracted core at each sign-off corner. K is the design's offset gain, measured with 1 mV in series with M1's gate. Every seed was live at every corner.
+
+| corner | seeds | σ of untrimmed VREF | σ/K | worst trimmed VREF | worst box after trim | over 80 ppm/C |
+|---|---|---|---|---|---|---|
+| tt | 40 | 5.34 mV | 0.497 mV | 1.20031 V | 46.4 ppm/C | 0 |
+| ss_cold | 40 | 5.42 mV | 0.504 mV | 1.20028 V | 55.6 ppm/C | 0 |
+| ff_hot | 40 | 5.25 mV | 0.488 mV | 1.19960 V | 45.2 ppm/C | 0 |
+
+The offset budget by contributor (`make offset-budget`, tt, 27 C, code 128, seeds 9001 to 9040, schematic core) puts σ/K at 0.678 mV in all, from the input pair (0.480 mV), the first-stage loads (0.361 mV), the E1 and E2 sources with their cascodes (0.194 mV) and R1 (0.131 mV); every other group is below 0.035 mV. The first cut's budget was 1.244 mV, with the pair at 0.922 mV and the loads at 0.617 mV. The 40-seed σ/K of the extracted core is lower than the budget's because its seeds and its netlist (units and dummies drawn apart) differ; both lie under the 0.7 mV aimed for.
 
 ## Corners and crossings
 
