@@ -139,11 +139,46 @@ The picture is drawn by `make layout-png`.
 | ss_cold | 40 | 5.42 mV | 0.504 mV | 1.20028 V | 55.6 ppm/C | 0 |
 | ff_hot | 40 | 5.25 mV | 0.488 mV | 1.19960 V | 45.2 ppm/C | 0 |
 
-The offset budget by contributor (`make offset-budget`, tt, 27 C, code 128, seeds 9001 to 9040, schematic core) puts σ/K at 0.678 mV in all, from the input pair (0.480 mV), the first-stage loads (0.361 mV), the E1 and E2 sources with their cascodes (0.194 mV) and R1 (0.131 mV); every other group is below 0.035 mV. The first cut's budget was 1.244 mV, with the pair at 0.922 mV and the loads at 0.617 mV. The 40-seed σ/K of the extracted core is lower than the budget's because its seeds and its netlist (units and dummies drawn apart) differ; both lie under the 0.7 mV aimed for.
+The offset budget by contributor (`make offset-budget`, tt, 27 C, code 128, seeds 9001 to 9040, schematic core, run on the resized core before the mirror's cascode bias and the start-up were changed) puts σ/K at 0.678 mV in all, from the input pair (0.480 mV), the first-stage loads (0.361 mV), the E1 and E2 sources with their cascodes (0.194 mV) and R1 (0.131 mV); every other group is below 0.035 mV. The first cut's budget was 1.244 mV, with the pair at 0.922 mV and the loads at 0.617 mV. The 40-seed σ/K of the extracted core lies below the budget's total; the two use different seeds and netlists, and both are under the 0.7 mV aimed for.
 
 ## Corners and crossings
 
-CROSS_TABLE
+`make corners` (run on 2026-12-25) runs every bench at tt, ss_cold and ff_hot, whose figures agree with the Results above, and the start-up, line, PSRR and stability benches at eight crossings that the specification's ranges allow, defined in `sweeps/crossings.toml`. All are with the extracted core.
+
+| crossing | process | VDDA | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot | ss | 3.0 V | 125 C | high |
+| ss_cold_3v6 | ss | 3.6 V | -40 C | high |
+| ff_cold | ff | 3.0 V | -40 C | low |
+| ff_hot_3v0 | ff | 3.0 V | 125 C | low |
+| ss_cold_rlow | ss | 3.0 V | -40 C | low |
+| ff_hot_rhigh | ff | 3.6 V | 125 C | high |
+| sf_cold | sf | 3.0 V | -40 C | high |
+| fs_hot | fs | 3.0 V | 125 C | low |
+
+| row | unit | ss_hot | ss_cold_3v6 | ff_cold | ff_hot_3v0 | ss_cold_rlow | ff_hot_rhigh | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| psrr_10hz | dB | 71.916 | 74.002 | 73.572 | 69.918 | 68.422 | 77.856 | 66.6 | 68.182 |
+| psrr_100khz | dB | 43.575 | 45.344 | 49.084 | 46.358 | 48.473 | 43.813 | 45.2 | 47.145 |
+| line_regulation | mV | 0.056568 | 0.050195 | 0.068214 | 0.13015 | 0.049797 | 0.10684 | 0.073706 | 0.1502 |
+| startup_time | us | 16.585 | 13.005 | 13.495 | 10.555 | 12.435 | 11.865 | 20.585 | 10.525 |
+| pm_local | deg | 73.764 | 74.74 | 71.751 | 70.812 | 72.598 | 73.175 | 73.791 | 70.906 |
+| pm_global | deg | 52.09 | 51.673 | 49.147 | 49.502 | 48.982 | 52.201 | 51.935 | 49.079 |
+| supply_current | uA | 6.6993 | 4.2577 | 5.3659 | 8.5741 | 5.5574 | 6.5625 | 4.0819 | 8.7158 |
+| vref_function_typical | V | 1.1906 | 1.1905 | 1.1911 | 1.187 | 1.1898 | 1.1888 | 1.2 | 1.1858 |
+| vref_function | V | 1.1906 | 1.1905 | 1.1911 | 1.187 | 1.1898 | 1.1888 | 1.2 | 1.1858 |
+| tail_headroom | mV | 1146.3 | 272.6 | 341.96 | 1213.5 | 261.86 | 1230.7 | 222.84 | 1256 |
+| gate_drive_margin | mV | 369.66 | 215.12 | 274.69 | 430.64 | 204.75 | 446.79 | 313.98 | 319.71 |
+| startup_vddd_late | us | 12.295 | 8.925 | 10.055 | 6.435 | 9.025 | 5.785 | 16.071 | 6.485 |
+| trim_line_agreement | mV | 0.048241 | 0.033613 | 0.027305 | 0.085815 | 0.015931 | 0.068722 | 0.017599 | 0.10914 |
+| trim_psrr_agreement | dB | 19.348 | 8.3606 | 4.5129 | 13.286 | 3.032 | 5.8991 | 1.0555 | 16.593 |
+| global_peaking | dB | 1.1286 | 1.1935 | 1.6004 | 1.5418 | 1.6279 | 1.1114 | 1.1527 | 1.6118 |
+| code_step_dip | mV | 40.395 | 57.627 | 44.789 | 43.739 | 30.885 | 64.147 | 42.516 | 31.321 |
+| code_step_settling | us | 4.5785 | 3.6107 | 2.7948 | 2.7501 | 3.6857 | 0.42902 | 4.8062 | 3.0809 |
+| tail_saturation | mV | 926.6 | 147.81 | 204.27 | 971.19 | 120.08 | 1017.2 | 98.897 | 1012.5 |
+| mirror_saturation | mV | 258.34 | 240.09 | 267.46 | 124.32 | 285.82 | 219.45 | 228.75 | 58.268 |
+
+Start-up at sf_cold takes 20.6 µs against 20 µs and is listed in `signoff/pending`; on the schematic it takes 18.4 µs. The spread of PSRR at 10 Hz over codes stays unmet at most crossings, as at the sign-off corners. The spread of line regulation reaches 0.109 mV at fs_hot, where its row (set at tt and ss_cold) does not apply. Every other row holds at every crossing.
 
 ## Use
 

@@ -73,3 +73,7 @@ With the extracted core, the line bench's sweep from 3.0 V at tt failed Newton, 
 ## Decks run outside signoff
 
 Hand-run decks without `set ngbehavior=hsa` gave PSRR at 10 Hz 4 to 23 dB away from the same decks under signoff. Scratch runs copy signoff's run folder and its settings.
+
+## Crossings: a stall near 0.75 V at sf, -40 C
+
+At the sf_cold crossing (slow NMOS, fast PMOS, -40 C, 3.0 V) start-up took 30.7 µs, start-up with VDDD late 28.9 µs, and the code step dipped 404 mV (`make corners`). The hold's NMOS on VREF (4/1 µm) let k rise at VREF = 0.76 V, where the core, once the injection stopped, crept up from 0.75 V for another 15 µs. The same stall left a second DC solution at the ff_cold crossing, where the line bench's sweep at code 255 jumped between 0.80 and 2.17 V and gave no figures. A long 1/20 µm sense device releases k only near the final VREF. Start-up at sf_cold is then 18.4 µs, the thinnest margin of the start-up rows, and the ff_cold line bench converges.
