@@ -140,8 +140,12 @@ foreach run 1 2 3 4 5
   let err = abs(v(vref) - vend) - 0.01 * vend
   let t = time
   let k = length(t) - 1
-  let tlast = 0
+  * a run that never leaves the band after its start settles at once, not before it
+  let tlast = $start
   while k gt 0
+    if t[k] le $start
+      break
+    end
     if err[k] gt 0
       let tlast = t[k]
       break
@@ -154,6 +158,7 @@ foreach run 1 2 3 4 5
   set settle_$run = "$&settle"
   set vend_$run = "$&vend"
   set dip_$run = "$&dip"
+  set over_$run = "$&over"
 
   * worst over the three start-up codes
   if $run le 3
@@ -198,9 +203,10 @@ if $dead eq 0
   let vref_vddd_late_v = $vend_4
   let t_settle_code_step_us = $settle_5
   let code_step_dip_mv = $dip_5
+  let code_step_rise_mv = $over_5
   print vref_v t_settle_us t_settle_code0_us t_settle_code128_us t_settle_code255_us
   print overshoot_mv idd_ua tail_vsd_mv leak_na inject_na startup_idle_na
-  print t_settle_vddd_late_us vref_vddd_late_v t_settle_code_step_us code_step_dip_mv
+  print t_settle_vddd_late_us vref_vddd_late_v t_settle_code_step_us code_step_dip_mv code_step_rise_mv
 else
   echo "startup: a run is not live or did not settle at its operating point, no figures"
 end
