@@ -96,7 +96,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - blocks pm_global
      - ``stab`` prints the smaller of the phase margin at every 0 dB crossing and 2·asin(min\|1 + T\|/2), and both loops' gain margins. The tail, E1, E2 and the start-up sense take their gates from a line filtered near 40 kHz. The Miller capacitor went from 17 × 17 to 26 × 26 µm, because the resized core's first-stage mirror pole sits lower (36.7° at ff_hot before).
      - ``stab`` at codes 0, 127, 128, 255 at every corner (``signoff run``)
-     - Met. pm_global 50.9°, 52.0° and 49.6°; first-cut cells under the new figure gave 44.0°, 46.5° and 40.7°. Peaking 1.1 to 1.5 dB.
+     - Met. pm_global 50.7°, 51.8° and 49.3°; first-cut cells under the new figure gave 44.0°, 46.5° and 40.7°. Peaking 1.2 to 1.6 dB. Crossings (``make corners``): 49.0° to 52.2°.
    * - D3
      - NaN and negative thermal noise of fully-on driver NMOS made the noise total read low, and the breakdown missed Q1's base-current flicker noise.
      - hides the noise figure
@@ -108,13 +108,13 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - costs margin on startup_time
      - New start-up: the release compares the mirror's sense current after the gf filter with a reference of 1.08 times the injection's share and is held while VREF is low; the leaker's gate is pulled to VDDA once released. ``startup`` runs codes 0, 128 and 255, VDDD late and a code step, each checked live and at its final VREF.
      - ``startup`` at every corner (``signoff run``); a dropout of VDDA to 0 V for 3 µs at full supply (``signoff sim`` at the three corners, a scratch bench)
-     - Met. 11.7, 15.9 and 7.7 µs. Leaker below 1e-4 nA, the hold's pull-up 3, 0.01 and 45 nA. The core restarted after the dropout at every corner.
+     - Met at the sign-off corners: 12.1, 16.2 and 7.5 µs. Leaker below 1e-4 nA, the hold's pull-up 3, 0.01 and 45 nA. The core restarted after the dropout at every corner. At the sf_cold crossing 20.6 µs (listed).
    * - D5
      - A code step from 128 to 127 dipped VREF by 211 mV (tt) and swung it by +239/-366 mV (ff_hot).
      - could restart the core at power-up
-     - Rows code_step_dip (at most 80 mV, inside the live window) and code_step_settling (at most 20 µs). Drivers with 2 µs edges from chains of series devices, sequenced so a switch opens before the others close.
+     - Rows code_step_dip and code_step_rise (at most 80 mV each, inside the live window) and code_step_settling (at most 20 µs). Drivers with 2 µs edges from chains of series devices, sequenced so a switch opens before the others close.
      - ``startup`` code step at every corner (``signoff run``)
-     - Met. Dip 52.6, 31.9 and 62.1 mV, settling 3.4, 4.8 and 0.3 µs.
+     - Met. Dip 51.7, 31.5 and 61.2 mV, rise 33.1, 40.8 and 4.1 mV (row code_step_rise), settling 3.4, 4.7 and 0.3 µs.
    * - D6
      - Closed switches' on-resistance follows VDDA through the driver supply: PSRR at 10 Hz 80.4 dB at code 128 against 96.1 dB at code 255.
      - blocks trim_psrr_agreement

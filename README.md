@@ -66,25 +66,26 @@ A tester sends eight CLK pulses with the code on SDI, stops CLK or keeps it runn
 
 ## Results
 
-The figures below come from one `signoff run signoff/storb.toml` on 2026-12-25 (the run of `make test`). `storb_core` is simulated as extracted from its layout, the other blocks from their netlists with junction areas and estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high resistors and capacitors) and ff_hot (ff, 3.6 V, 125 C, low resistors and capacitors). Line, PSRR and stability figures are the worst over codes 0, 127, 128 and 255, start-up figures the worst over codes 0, 128 and 255.
+The figures below come from the `signoff run signoff/storb.toml` of `.ci/run` on a clean clone on 2026-12-25; the code-step rise comes from `signoff sim signoff/storb.toml startup` at the three corners on the same day. `storb_core` is simulated as extracted from its layout, the other blocks from their netlists with junction areas and estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high resistors and capacitors) and ff_hot (ff, 3.6 V, 125 C, low resistors and capacitors). Line, PSRR and stability figures are the worst over codes 0, 127, 128 and 255, start-up figures the worst over codes 0, 128 and 255.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | VREF, untrimmed, code 128 | 1.200 V typical | 1.1940 V | 1.1910 V | 1.1868 V | startup |
 | VREF after trim, 27 C | 1.197 to 1.203 V | 1.2000 V | 1.2000 V | 1.2002 V | trim |
 | box TC after trim | ≤ 50 ppm/C | 23.5 | 27.4 | 23.9 | trim |
-| box TC after trim, CI's 20 seeds | ≤ 100 ppm/C | 21.3 to 62.2 | | | trim, tt |
+| box TC after trim, CI's 20 seeds | ≤ 100 ppm/C | 21.2 to 62.2 | | | trim, tt |
 | VREF after trim, CI's 20 seeds | 1.197 to 1.203 V | 1.1998 to 1.2003 V | | | trim, tt |
 | line regulation 3.0 to 3.6 V | ≤ 1.2 mV | 0.082 mV | 0.050 mV | 0.130 mV | line |
 | PSRR at 10 Hz, extracted core | ≥ 54 dB | 77.8 dB | 72.3 dB | 76.2 dB | psrr |
-| PSRR at 100 kHz, extracted core | ≥ 36 dB | 46.2 dB | 45.9 dB | 47.4 dB | psrr |
-| start-up after a 10 µs ramp | ≤ 20 µs to 1% | 11.7 µs | 15.9 µs | 7.7 µs | startup |
-| start-up with VDDD 4 µs late | ≤ 20 µs | 15.1 µs | 11.3 µs | 3.6 µs | startup |
-| code step 128 to 127, dip | ≤ 80 mV | 52.6 mV | 31.9 mV | 62.1 mV | startup |
-| code step 128 to 127, settling | ≤ 20 µs | 3.4 µs | 4.8 µs | 0.3 µs | startup |
-| phase margin, local loop | ≥ 45° | 72.6° | 75.1° | 70.6° | stab |
-| phase margin, global loop | ≥ 45° | 50.9° | 52.0° | 49.6° | stab |
-| peaking of the global loop | ≤ 3.3 dB | 1.3 dB | 1.1 dB | 1.5 dB | stab |
+| PSRR at 100 kHz, extracted core | ≥ 36 dB | 46.2 dB | 45.8 dB | 47.3 dB | psrr |
+| start-up after a 10 µs ramp | ≤ 20 µs to 1% | 12.1 µs | 16.2 µs | 7.5 µs | startup |
+| start-up with VDDD 4 µs late | ≤ 20 µs | 8.2 µs | 11.6 µs | 3.4 µs | startup |
+| code step 128 to 127, dip | ≤ 80 mV | 51.7 mV | 31.5 mV | 61.2 mV | startup |
+| code step 128 to 127, rise | ≤ 80 mV | 33.1 mV | 40.8 mV | 4.1 mV | startup |
+| code step 128 to 127, settling | ≤ 20 µs | 3.4 µs | 4.7 µs | 0.3 µs | startup |
+| phase margin, local loop | ≥ 45° | 72.6° | 75.1° | 70.5° | stab |
+| phase margin, global loop | ≥ 45° | 50.7° | 51.8° | 49.3° | stab |
+| peaking of the global loop | ≤ 3.3 dB | 1.4 dB | 1.2 dB | 1.6 dB | stab |
 | supply current | ≤ 40 µA typical | 5.9 µA | | | startup |
 | tail VSD | ≥ 100 mV | 654 mV | 273 mV | 1214 mV | line |
 | tail VSD - VDSsat | ≥ 50 mV | 483 mV | 148 mV | 971 mV | line |
