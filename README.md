@@ -66,7 +66,7 @@ A tester sends eight CLK pulses with the code on SDI, stops CLK or keeps it runn
 
 ## Results
 
-The figures below come from the `signoff run signoff/storb.toml` of `.ci/run` on a clean clone on 2026-12-25; the code-step rise comes from `signoff sim signoff/storb.toml startup` at the three corners on the same day. `storb_core` is simulated as extracted from its layout, the other blocks from their netlists with junction areas and estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high resistors and capacitors) and ff_hot (ff, 3.6 V, 125 C, low resistors and capacitors). Line, PSRR and stability figures are the worst over codes 0, 127, 128 and 255, start-up figures the worst over codes 0, 128 and 255.
+The figures below come from the `signoff run signoff/storb.toml` of `.ci/run` on a clean clone on 2026-12-25. `storb_core` is simulated as extracted from its layout, the other blocks from their netlists with junction areas and estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high resistors and capacitors) and ff_hot (ff, 3.6 V, 125 C, low resistors and capacitors). Line, PSRR and stability figures are the worst over codes 0, 127, 128 and 255, start-up figures the worst over codes 0, 128 and 255.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
