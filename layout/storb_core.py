@@ -140,6 +140,17 @@ class Block:
     def pin(self, net, x, y):
         self.pins.append((net, x, y))
 
+    def join(self, top, tracks):
+        """Joins each net's met3 tracks, given as (y, leftmost x), in a met2 lane on the right."""
+        for net, lane in zip(tracks, self.lanes(len(tracks))):
+            for y, x_start in tracks[net]:
+                hline(top, y, x_start, lane)
+                via2(top, lane, y)
+            low = min(y for y, _ in tracks[net])
+            high = max(y for y, _ in tracks[net])
+            vline(top, lane, low, high)
+            self.pin(net, lane, low)
+
     def lanes(self, count):
         start = self.right + 1.0
         self.right = start + (count - 1) * LANE_PITCH
@@ -331,17 +342,12 @@ def draw_pnps(top, pnp, left):
                 via2(top, cx, by)
                 users[base_net].append((r, cx))
 
-    nets = [net for net in PNP_TRACKS if users[net]]
-    for net, lane in zip(nets, block.lanes(len(nets))):
-        rows_used = sorted({r for r, _ in users[net]})
-        for r in rows_used:
+    tracks = {}
+    for net in PNP_TRACKS:
+        for r in sorted({row for row, _ in users[net]}):
             y = base + r * PNP_PITCH + PNP_TRACKS[net]
-            hline(top, y, min(x for row, x in users[net] if row == r), lane)
-            via2(top, lane, y)
-        low = base + rows_used[0] * PNP_PITCH + PNP_TRACKS[net]
-        high = base + rows_used[-1] * PNP_PITCH + PNP_TRACKS[net]
-        vline(top, lane, low, high)
-        block.pin(net, lane, low)
+            tracks.setdefault(net, []).append((y, min(x for row, x in users[net] if row == r)))
+    block.join(top, tracks)
 
     # collector rings to vss at the lower left corner
     x, y = left + 0.3, base + 0.3
@@ -451,15 +457,7 @@ def draw_pair(top, unit, left):
     via1(top, x, y)
     block.pin("tail", x, y)
 
-    nets = list(tracks)
-    for net, lane in zip(nets, block.lanes(len(nets))):
-        for y, x_start in tracks[net]:
-            hline(top, y, x_start, lane)
-            via2(top, lane, y)
-        low = min(y for y, _ in tracks[net])
-        high = max(y for y, _ in tracks[net])
-        vline(top, lane, low, high)
-        block.pin(net, lane, low)
+    block.join(top, tracks)
     return block
 
 
