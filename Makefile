@@ -70,8 +70,6 @@ trim-table:
 test: deps layout
 	$(PYTHON) -m pytest tests -q
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
 
 # offset by contributor at tt, 27 C, code 128
 offset-budget:

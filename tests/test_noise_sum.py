@@ -13,7 +13,7 @@ spec.loader.exec_module(noise_sum)
 
 
 def vectors():
-    return noise_sum.read_raw((CASES / "noise_1k_nan.raw").read_text())
+    return noise_sum.read_raw((CASES / "noise_1k_nan.txt").read_text())
 
 
 def test_known_sum_leaves_out_nan():
@@ -42,7 +42,7 @@ def test_wrong_frequency_fails():
         noise_sum.physical_sum(vectors(), 10.0)
 
 
-@pytest.mark.parametrize("text", ["", "Variables:\nValues:\n", (CASES / "noise_1k_nan.raw").read_text()[:-20]])
+@pytest.mark.parametrize("text", ["", "Variables:\nValues:\n", (CASES / "noise_1k_nan.txt").read_text()[:-20]])
 def test_garbled_raw_fails(text):
     with pytest.raises(noise_sum.NoiseError):
         noise_sum.read_raw(text)

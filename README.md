@@ -202,12 +202,12 @@ make sim CORNER=tt TEMP=27    # start-up, DC over temperature, PSRR and .noise o
 make layout                   # build/gds/storb_core.gds
 make pex                      # build/extracted/storb_core.spice
 make sim-pex                  # the benches of make sim with the extracted core
-make test                     # unit tests, then signoff run on each configuration, then the open items
+make test                     # unit tests, then signoff run on each configuration
 ```
 
 `make sim` and `make sim-pex` print every figure and exit 0 once their benches ran, whether or not the rows are met; a bench that gives no figures makes them fail. `make corners` runs every bench at the sign-off corners and the shortest benches at eight crossings, and `make mc SEEDS=40` the trim bench over 40 seeds at three corners. `make offset-budget` prints the offset by contributor, `make sizing` writes gm/ID tables into `build/sizing`, and `make trim-table` regenerates the ladder table and the trim constants after a change to the core or the ladder.
 
-The current verdict of `signoff/storb.toml` is SIGNOFF OPEN: every failed item is on the pending list, and nothing is signed off. `signoff/storb_core.toml` passes. `.ci/run` installs what the tests use and runs `make test`.
+The current verdict of `signoff/storb.toml` is SIGNOFF OPEN: every failed item is on the pending list, and nothing is signed off. `signoff/storb_core.toml` passes. `.ci/run` installs what the tests use, runs `make test` and prints `signoff/pending` however the run ends.
 
 ## Files
 
