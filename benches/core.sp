@@ -13,8 +13,8 @@ foreach c 0 255
   dc temp -40 125 1
   let vexp = 1.2 + ($c - 128) * 0.625e-3
   let dvbe = 8.617333e-5 * (v(tk) + 273.15) * ln(8)
-  let ratio = (v(xdut.xcore.b2) - v(xdut.xcore.b1)) / dvbe
-  let margin = min(vecmin(v(vdda) - v(xdut.gate)), vecmin(v(xdut.gate))) - 0.3
+  let ratio = (v(xdut.xloops.xcore.b2) - v(xdut.xloops.xcore.b1)) / dvbe
+  let margin = min(vecmin(v(vdda) - v(xdut.xloops.gate)), vecmin(v(xdut.xloops.gate))) - 0.3
   let vmin = vecmin(v(vref))
   let vmax = vecmax(v(vref))
   let rmin = vecmin(ratio)

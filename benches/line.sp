@@ -16,22 +16,22 @@ foreach c 0 127 128 255
   alterparam code = $c
   reset
   save all
-  save @m.xdut.xmirror.xmi1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xmi1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  save @m.xdut.xmirror.xmi2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xmi2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  save @m.xdut.xmirror.xmt.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xmt.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  save @m.xdut.xmirror.xme1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xme1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  save @m.xdut.xmirror.xmc1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xmc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  save @m.xdut.xmirror.xme2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xme2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  save @m.xdut.xmirror.xmc2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xmc2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  save @m.xdut.xmirror.xmld.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xmld.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  save @m.xdut.xmirror.xmb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xmirror.xmb.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xloops.xmirror.xmi1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xloops.xmirror.xmi1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xloops.xmirror.xmi2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xloops.xmirror.xmi2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xloops.xmirror.xmt.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xloops.xmirror.xmt.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xloops.xmirror.xme1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xloops.xmirror.xme1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xloops.xmirror.xmc1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xloops.xmirror.xmc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xloops.xmirror.xme2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xloops.xmirror.xme2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xloops.xmirror.xmc2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xloops.xmirror.xmc2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xloops.xmirror.xmld.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xloops.xmirror.xmld.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xloops.xmirror.xmb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xloops.xmirror.xmb.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
   dc vdda 3.0 3.6 0.05
 
   * live operating point, window centred on the code's own VREF
   let vexp = 1.2 + ($c - 128) * 0.625e-3
   let dvbe = 8.617333e-5 * (v(tk) + 273.15) * ln(8)
-  let ratio = (v(xdut.xcore.b2) - v(xdut.xcore.b1)) / dvbe
-  let margin = min(vecmin(v(vdda) - v(xdut.gate)), vecmin(v(xdut.gate))) - 0.3
+  let ratio = (v(xdut.xloops.xcore.b2) - v(xdut.xloops.xcore.b1)) / dvbe
+  let margin = min(vecmin(v(vdda) - v(xdut.xloops.gate)), vecmin(v(xdut.xloops.gate))) - 0.3
   let vmin = vecmin(v(vref))
   let vmax = vecmax(v(vref))
   let rmin = vecmin(ratio)
@@ -43,7 +43,7 @@ foreach c 0 127 128 255
 
   * worst over codes
   let dv = (vmax - vmin) * 1000
-  let vsd = vecmin(v(vdda) - v(xdut.tail)) * 1000
+  let vsd = vecmin(v(vdda) - v(xdut.xloops.tail)) * 1000
   let gmv = margin * 1000
   let w = $dvw
   let w = max(w, dv)
@@ -57,18 +57,18 @@ foreach c 0 127 128 255
   set dv_$c = "$&dv"
 
   * saturation margin VSD - VDSsat of the tail, and the least of every other mirror device, main and cascode
-  let tsat = vecmin(abs(@m.xdut.xmirror.xmt.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xmt.msky130_fd_pr__pfet_g5v0d10v5[vdsat])) * 1000
+  let tsat = vecmin(abs(@m.xdut.xloops.xmirror.xmt.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xloops.xmirror.xmt.msky130_fd_pr__pfet_g5v0d10v5[vdsat])) * 1000
   let w = $tsatw
   let w = min(w, tsat)
   set tsatw = "$&w"
-  let msat = vecmin(abs(@m.xdut.xmirror.xmi1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xmi1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
-  let msat = min(msat, vecmin(abs(@m.xdut.xmirror.xmi2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xmi2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
-  let msat = min(msat, vecmin(abs(@m.xdut.xmirror.xme1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xme1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
-  let msat = min(msat, vecmin(abs(@m.xdut.xmirror.xmc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xmc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
-  let msat = min(msat, vecmin(abs(@m.xdut.xmirror.xme2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xme2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
-  let msat = min(msat, vecmin(abs(@m.xdut.xmirror.xmc2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xmc2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
-  let msat = min(msat, vecmin(abs(@m.xdut.xmirror.xmld.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xmld.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
-  let msat = min(msat, vecmin(abs(@m.xdut.xmirror.xmb.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmirror.xmb.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
+  let msat = vecmin(abs(@m.xdut.xloops.xmirror.xmi1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xloops.xmirror.xmi1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+  let msat = min(msat, vecmin(abs(@m.xdut.xloops.xmirror.xmi2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xloops.xmirror.xmi2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
+  let msat = min(msat, vecmin(abs(@m.xdut.xloops.xmirror.xme1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xloops.xmirror.xme1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
+  let msat = min(msat, vecmin(abs(@m.xdut.xloops.xmirror.xmc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xloops.xmirror.xmc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
+  let msat = min(msat, vecmin(abs(@m.xdut.xloops.xmirror.xme2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xloops.xmirror.xme2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
+  let msat = min(msat, vecmin(abs(@m.xdut.xloops.xmirror.xmc2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xloops.xmirror.xmc2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
+  let msat = min(msat, vecmin(abs(@m.xdut.xloops.xmirror.xmld.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xloops.xmirror.xmld.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
+  let msat = min(msat, vecmin(abs(@m.xdut.xloops.xmirror.xmb.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xloops.xmirror.xmb.msky130_fd_pr__pfet_g5v0d10v5[vdsat])))
   let msat = msat * 1000
   let w = $msatw
   let w = min(w, msat)

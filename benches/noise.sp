@@ -11,8 +11,8 @@ op
 
 * live operating point
 let dvbe = 8.617333e-5 * (v(tk) + 273.15) * ln(8)
-let ratio = (v(xdut.xcore.b2) - v(xdut.xcore.b1)) / dvbe
-let margin = min(v(vdda) - v(xdut.gate), v(xdut.gate)) - 0.3
+let ratio = (v(xdut.xloops.xcore.b2) - v(xdut.xloops.xcore.b1)) / dvbe
+let margin = min(v(vdda) - v(xdut.xloops.gate), v(xdut.xloops.gate)) - 0.3
 let vr = v(vref)
 echo "live: vref $&vr, dvbe ratio $&ratio, gate margin $&margin"
 set live = 0

@@ -17,8 +17,8 @@ foreach c 0 127 128 255
   * live operating point, window centred on the code's own VREF
   let vexp = 1.2 + ($c - 128) * 0.625e-3
   let dvbe = 8.617333e-5 * (v(tk) + 273.15) * ln(8)
-  let ratio = (v(xdut.xcore.b2) - v(xdut.xcore.b1)) / dvbe
-  let margin = min(v(vdda) - v(xdut.gate), v(xdut.gate)) - 0.3
+  let ratio = (v(xdut.xloops.xcore.b2) - v(xdut.xloops.xcore.b1)) / dvbe
+  let margin = min(v(vdda) - v(xdut.xloops.gate), v(xdut.xloops.gate)) - 0.3
   let vr = v(vref)
   echo "code $c: vref $&vr, dvbe ratio $&ratio, gate margin $&margin"
   if (vr lt vexp - 0.08) or (vr gt vexp + 0.08) or (ratio lt 0.5) or (ratio gt 1.5) or (margin le 0)

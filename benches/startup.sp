@@ -33,7 +33,7 @@ rt7 c7 n7 1k
 btemp tk 0 v=temper
 xdut vdda vddd 0 vref n0 n1 n2 n3 n4 n5 n6 n7 storb
 cload vref 0 2p
-.nodeset v(xdut.pg)={vdd-1.2} v(xdut.gate)=2.3 v(vref)=1.2
+.nodeset v(xdut.pg)={vdd-1.2} v(xdut.xloops.gate)=2.3 v(vref)=1.2
 
 .control
 set num_threads=1
@@ -87,9 +87,9 @@ foreach run 1 2 3 4 5
   alterparam tvddd = $tv
   alterparam tcode = $tc
   reset
-  save v(vref) v(vdda) v(xdut.xcore.b2) v(xdut.xcore.b1) v(xdut.gate) v(xdut.tail) v(tk) i(vdda)
-  save @m.xdut.xstartup.xmlk.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xstartup.xminj.msky130_fd_pr__nfet_g5v0d10v5[id]
-  save @m.xdut.xstartup.xmhp4.msky130_fd_pr__pfet_g5v0d10v5[id]
+  save v(vref) v(vdda) v(xdut.xloops.xcore.b2) v(xdut.xloops.xcore.b1) v(xdut.xloops.gate) v(xdut.xloops.tail) v(tk) i(vdda)
+  save @m.xdut.xloops.xstartup.xmlk.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xloops.xstartup.xminj.msky130_fd_pr__nfet_g5v0d10v5[id]
+  save @m.xdut.xloops.xstartup.xmhp4.msky130_fd_pr__pfet_g5v0d10v5[id]
   tran 10n 60u
 
   * a failed measure keeps its old value, so each one starts from a value that fails
@@ -100,25 +100,25 @@ foreach run 1 2 3 4 5
   let vhigh = 1e3
   meas tran vhigh max v(vref) from=$start to=60u
   let b2 = 0
-  meas tran b2 avg v(xdut.xcore.b2) from=55u to=60u
+  meas tran b2 avg v(xdut.xloops.xcore.b2) from=55u to=60u
   let b1 = 1e3
-  meas tran b1 avg v(xdut.xcore.b1) from=55u to=60u
+  meas tran b1 avg v(xdut.xloops.xcore.b1) from=55u to=60u
   let gate = -1e3
-  meas tran gate avg v(xdut.gate) from=55u to=60u
+  meas tran gate avg v(xdut.xloops.gate) from=55u to=60u
   let vda = 0
   meas tran vda avg v(vdda) from=55u to=60u
   let vtail = 1e3
-  meas tran vtail avg v(xdut.tail) from=55u to=60u
+  meas tran vtail avg v(xdut.xloops.tail) from=55u to=60u
   let temp_c = -1e3
   meas tran temp_c avg v(tk) from=55u to=60u
   let idd = 1
   meas tran idd avg i(vdda) from=55u to=60u
   let leak = 1
-  meas tran leak avg @m.xdut.xstartup.xmlk.msky130_fd_pr__pfet_g5v0d10v5[id] from=55u to=60u
+  meas tran leak avg @m.xdut.xloops.xstartup.xmlk.msky130_fd_pr__pfet_g5v0d10v5[id] from=55u to=60u
   let inj = 1
-  meas tran inj avg @m.xdut.xstartup.xminj.msky130_fd_pr__nfet_g5v0d10v5[id] from=55u to=60u
+  meas tran inj avg @m.xdut.xloops.xstartup.xminj.msky130_fd_pr__nfet_g5v0d10v5[id] from=55u to=60u
   let idle = 1
-  meas tran idle avg @m.xdut.xstartup.xmhp4.msky130_fd_pr__pfet_g5v0d10v5[id] from=55u to=60u
+  meas tran idle avg @m.xdut.xloops.xstartup.xmhp4.msky130_fd_pr__pfet_g5v0d10v5[id] from=55u to=60u
 
   * live point at the final code, and the final VREF within a tenth of the 1% band of the operating point
   let vexp = 1.2 + ($final - 128) * 0.625e-3

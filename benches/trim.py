@@ -16,7 +16,7 @@ def deck(title, body, code, env):
     return "\n".join([
         title,
         spice.netlist_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]),
-        f".include {spice.PROJECT_DIR / 'benches' / 'drive.spice'}",
+        spice.bench_text("benches/drive.spice"),
         ".control",
         f"alterparam code = {code}",
         "reset",
@@ -29,8 +29,8 @@ def deck(title, body, code, env):
 
 LIVE = """
 let dvbe = 8.617333e-5 * (v(tk) + 273.15) * ln(8)
-let ratio = (v(xdut.xcore.b2) - v(xdut.xcore.b1)) / dvbe
-let margin = min(vecmin(v(vdda) - v(xdut.gate)), vecmin(v(xdut.gate))) - 0.3
+let ratio = (v(xdut.xloops.xcore.b2) - v(xdut.xloops.xcore.b1)) / dvbe
+let margin = min(vecmin(v(vdda) - v(xdut.xloops.gate)), vecmin(v(xdut.xloops.gate))) - 0.3
 let vmin = vecmin(v(vref))
 let vmax = vecmax(v(vref))
 let rmin = vecmin(ratio)

@@ -35,6 +35,23 @@ def netlist_lines(header, netlist):
     return "\n".join(lines)
 
 
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def bench_text(path):
+    """A bench file with its own includes of project files written out, because ngspice takes
+    a relative include from its working folder, and a command bench runs in its run folder."""
+    path = PROJECT_DIR / path
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and not Path(match.group(1)).is_absolute():
+            lines.append(bench_text(match.group(1)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def run(deck, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

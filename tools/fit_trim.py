@@ -38,7 +38,7 @@ def deck():
     lines = ["STORB trim constants at tt, 27 C", *kit_lines(), ".temp 27", ".param vdd=3.3 vddd=1.8"]
     lines += [f".include {ROOT / 'cells' / (leaf + '.spice')}" for leaf in LEAVES]
     lines += [f".include {ROOT / parent}" for parent in spice.PARENTS]
-    lines += [f".include {ROOT / 'benches' / 'drive.spice'}", "idown 0 xdut.e2 0", "iup 0 xdut.e1 0", ".control"]
+    lines += [spice.bench_text("benches/drive.spice"), "idown 0 xdut.xloops.e2 0", "iup 0 xdut.xloops.e1 0", ".control"]
     for code in CODES:
         for direction in ("down", "up"):
             lines += [f"alterparam code = {code}", "reset", f"dc i{direction} 0 {FORCED_MAX} {FORCED_STEP}",

@@ -170,14 +170,14 @@ def insert_offset(lines):
 LIVE = """op
 let vref_v = v(vref)
 let dvbe = 8.617333e-5 * (v(tk) + 273.15) * ln(8)
-let ratio = (v(xdut.xcore.b2) - v(xdut.xcore.b1)) / dvbe
-let margin = min(v(vdda) - v(xdut.gate), v(xdut.gate)) - 0.3
+let ratio = (v(xdut.xloops.xcore.b2) - v(xdut.xloops.xcore.b1)) / dvbe
+let margin = min(v(vdda) - v(xdut.xloops.gate), v(xdut.xloops.gate)) - 0.3
 print vref_v ratio margin"""
 
 
 def deck(title, lines, paths, body):
     return "\n".join([title, *lines, *(f".include {path}" for path in paths),
-                      f".include {ROOT / 'benches' / 'drive.spice'}",
+                      spice.bench_text("benches/drive.spice"),
                       ".control", "set num_threads=1", body, ".endc", ".end", ""])
 
 
