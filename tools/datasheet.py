@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet.md and its plots from the latest signoff run and the model."""
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNER_WORDS = {
+    "tt": "tt, 3.3 V, 27 C",
+    "ss_cold": "ss, 3.0 V, -40 C, high resistors and capacitors",
+    "ff_hot": "ff, 3.6 V, 125 C, low resistors and capacitors",
+}
+VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
+
+# rows of the datasheet: (label, config, row, unit scale, digits); the order is the table's
+ROWS = (
+    ("VREF, code 128, untrimmed", "storb", "vref_function", 1, 4),
+    ("VREF at 27 C after trim", "storb", "vref_trimmed", 1, 4),
+    ("VREF at 27 C after trim, mismatch", "storb", "vref_trimmed_mismatch", 1, 4),
+    ("box TC after trim, -40 to 125 C", "storb", "tc_box", 1, 1),
+    ("box TC after trim, mismatch", "storb", "tc_box_mismatch", 1, 1),
+    ("line regulation, 3.0 to 3.6 V", "storb", "line_regulation", 1, 3),
+    ("PSRR at 10 Hz", "storb", "psrr_10hz", 1, 1),
+    ("PSRR at 100 kHz", "storb", "psrr_100khz", 1, 1),
+    ("PSRR at 100 kHz, core alone", "storb_core", "psrr_100khz_extracted", 1, 1),
+    ("start-up, 10 µs VDDA ramp, to 1%", "storb", "startup_time", 1, 1),
+    ("start-up, VDDD 4 µs late", "storb", "startup_vddd_late", 1, 1),
+    ("dip after a code step", "storb", "code_step_dip", 1, 1),
+    ("rise after a code step", "storb", "code_step_rise", 1, 1),
+    ("settling after a code step, to 1%", "storb", "code_step_settling", 1, 1),
+    ("phase margin, local loop", "storb", "pm_local", 1, 1),
+    ("phase margin, global loop", "storb", "pm_global", 1, 1),
+    ("supply current", "storb", "supply_current", 1, 1),
+    ("noise density at 1 kHz", "storb", "noise_1khz", 1, 0),
+    ("model against transistors, trimmed VREF", "storb", "model_agreement", 1, 2),
+    ("whole circuit with the register, VREF against the model", "storb", "load_model_agreement", 1, 2),
+)
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def read_values(path):
+    """Rows of a values.csv as {row: [(where, value, unit, netlist)]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; run signoff run first")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or tuple(reader.fieldnames) != VALUE_COLUMNS:
+            raise DatasheetError(f"{path}: header {reader.fieldnames} is not {VALUE_COLUMNS}")
+        rows = {}
+        for number, record in enumerate(reader, start=2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}:{number}: value {record['value']!r} is not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}:{number}: value {value} is not finite")
+            rows.setdefault(record["row"], []).append((record["where"], value, record["unit"], record["netlist"]))
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    return rows
+
+
+def corner_of(where):
+    return where.split()[0]
+
+
+def limits(paths):
+    """Limit words of every row, from the configurations and the files they include."""
+    found = {}
+    for path in paths:
+        data = tomllib.loads(Path(path).read_text())
+        for spec in data.get("spec", []):
+            words = []
+            if "min" in spec:
+                words.append(f"≥ {spec['min']:g}")
+            if "max" in spec:
+                words.append(f"≤ {spec['max']:g}")
+            if spec.get("stretch"):
+                words.append("(stretch)")
+            found[spec["name"]] = " ".join(words)
+    return found
+
+
+def spread(entries):
+    """Least, typical (tt, or the mean of tt's samples) and greatest value of one row."""
+    values = [value for _, value, _, _ in entries]
+    typical = [value for where, value, _, _ in entries if corner_of(where) == "tt"]
+    if not typical:
+        raise DatasheetError("no typical value")
+    return min(values), sum(typical) / len(typical), max(values)
+
+
+def source(config, entries, run):
+    netlist = {netlist for *_, netlist in entries}
+    corners = sorted({corner_of(where) for where, *_ in entries}, key=lambda name: CORNERS.index(name)
+                     if name in CORNERS else len(CORNERS))
+    samples = len(entries) > len(corners)
+    words = [f"`{run[config]}`"]
+    if config == "storb_core":
+        words.append("extracted core alone")
+    else:
+        words.append("extracted core, other blocks schematic")
+    if "model" in netlist:
+        words.append("model")
+    words.append(", ".join(corners) + (f", {len(entries)} runs with mismatch" if samples else ""))
+    return ", ".join(words)
+
+
+def characteristics(values, limit_words, run):
+    lines = ["| parameter | limit | min | typ | max | unit | run |", "|---|---|---|---|---|---|---|"]
+    missing = []
+    for label, config, row, scale, digits in ROWS:
+        entries = values[config].get(row)
+        if not entries:
+            missing.append(row)
+            continue
+        low, typical, high = (value * scale for value in spread(entries))
+        unit = entries[0][2]
+        cells = [f"{value:.{digits}f}" for value in (low, typical, high)]
+        lines.append(f"| {label} | {limit_words.get(row, '')} | {' | '.join(cells)} | {unit} | "
+                     f"{source(config, entries, run)} |")
+    return "\n".join(lines), missing
+
+
+def render(template, parts):
+    text = template
+    for name, body in parts.items():
+        key = "{" + name + "}"
+        if key not in text:
+            raise DatasheetError(f"template has no {key}")
+        text = text.replace(key, body)
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/storb", help="folder of signoff run signoff/storb.toml")
+    parser.add_argument("--core-run", default="build/signoff/storb_core",
+                        help="folder of signoff run signoff/storb_core.toml")
+    parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--date", required=True, help="date of the signoff run")
+    args = parser.parse_args(argv)
+
+    from tools import datasheet_plots
+
+    run_folder = ROOT / args.run
+    core_folder = ROOT / args.core_run
+    values = {"storb": read_values(run_folder / "spec" / "values.csv"),
+              "storb_core": read_values(core_folder / "spec" / "values.csv")}
+    run = {"storb": f"signoff run signoff/storb.toml, {args.date}",
+           "storb_core": f"signoff run signoff/storb_core.toml, {args.date}"}
+    limit_words = limits([ROOT / "signoff" / name for name in
+                          ("storb.limits.toml", "storb.toml", "storb_core.limits.toml", "storb_core.toml")])
+    table, missing = characteristics(values, limit_words, run)
+    if missing:
+        raise DatasheetError("rows without figures in the runs: " + ", ".join(missing))
+
+    out = ROOT / args.out
+    plots = datasheet_plots.draw(run_folder, core_folder, out.parent)
+    parts = {
+        "conditions": ("Min and max are taken over the sign-off corners "
+                       + "; ".join(f"{name} ({words})" for name, words in CORNER_WORDS.items())
+                       + ". Typ is tt, or the mean of its mismatch runs. Each row names the run that made it "
+                       "and whether its netlist was extracted, schematic or the model."),
+        "characteristics": table,
+        "curves": plots["curves"],
+        "trim": plots["trim"],
+        "register": plots["register"],
+        "sources": ("This datasheet is generated by `make datasheet` (`tools/datasheet.py`) from "
+                    f"`{run['storb']}` and `{run['storb_core']}`; edit `doc/datasheet.in.md` and the generator, "
+                    "never the output."),
+    }
+    template = (ROOT / "doc" / "datasheet.in.md").read_text()
+    out.write_text("<!-- generated by tools/datasheet.py from doc/datasheet.in.md; do not edit -->\n"
+                   + render(template, parts))
+    print(f"wrote {out.relative_to(ROOT)} and {len(plots['files'])} plots")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DatasheetError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)

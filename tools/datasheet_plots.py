@@ -1,0 +1,125 @@
+"""Plots of the datasheet, from the files that the benches of the latest signoff run wrote."""
+import csv
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from storb import spice  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+SIZE = (5.0, 3.2)
+DPI = 90
+
+
+class PlotError(ValueError):
+    pass
+
+
+def table(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    data = spice.read_table(path)
+    if data.shape[1] < columns:
+        raise PlotError(f"{path}: {data.shape[1]} columns, {columns} expected")
+    return data
+
+
+def figure(title, xlabel, ylabel):
+    fig, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    axis.set_title(title, fontsize=10)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, which="both", alpha=0.3)
+    return fig, axis
+
+
+def save(fig, folder, name, files):
+    path = Path(folder) / name
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    files.append(path)
+    return name
+
+
+def vref_temperature(run, folder, files):
+    fig, axis = figure("VREF after trim", "temperature (C)", "VREF (V)")
+    samples = sorted((run / "spec" / "trim").glob("tt_temp_27_sample_*/vref_temp"))
+    for index, path in enumerate(samples):
+        data = table(path, 2)
+        axis.plot(data[:, 0], data[:, 1], color="0.7", lw=0.8, label="tt, mismatch" if index == 0 else None)
+    for corner in CORNERS:
+        data = table(run / "spec" / "trim" / f"{corner}_temp_27" / "vref_temp", 2)
+        axis.plot(data[:, 0], data[:, 1], color=COLOURS[corner], lw=1.5, label=corner)
+    axis.legend(fontsize=8)
+    return save(fig, folder, "datasheet_vref_temperature.png", files), len(samples)
+
+
+def psrr(core_run, folder, files):
+    fig, axis = figure("PSRR, extracted core, code 128", "frequency (Hz)", "PSRR (dB)")
+    for corner in CORNERS:
+        data = table(core_run / "spec" / "psrr" / corner / "psrr_code_128", 2)
+        axis.semilogx(data[:, 0], data[:, 1], color=COLOURS[corner], label=corner)
+    axis.legend(fontsize=8)
+    return save(fig, folder, "datasheet_psrr.png", files)
+
+
+def noise(run, folder, files):
+    fig, axis = figure("output noise density, code 128", "frequency (Hz)", "noise (nV/√Hz)")
+    for corner in CORNERS:
+        data = table(run / "spec" / "noise" / corner / "noise_density", 2)
+        axis.loglog(data[:, 0], data[:, 1] * 1e9, color=COLOURS[corner], label=corner)
+    axis.legend(fontsize=8)
+    return save(fig, folder, "datasheet_noise.png", files)
+
+
+def startup(run, folder, files):
+    fig, axis = figure("start-up, 10 µs VDDA ramp, code 128", "time (µs)", "voltage (V)")
+    for corner in CORNERS:
+        data = table(run / "spec" / "startup" / corner / "startup_run_2", 3)
+        axis.plot(data[:, 0] * 1e6, data[:, 1], color=COLOURS[corner], label=f"VREF, {corner}")
+        axis.plot(data[:, 0] * 1e6, data[:, 2], color=COLOURS[corner], lw=0.6, ls="--")
+    axis.legend(fontsize=8)
+    return save(fig, folder, "datasheet_startup.png", files)
+
+
+def vref_code(run, folder, files):
+    fig, axis = figure("VREF against code at 27 C (model)", "code", "VREF (V)")
+    for corner in CORNERS:
+        path = run / "spec" / "model" / f"{corner}_temp_27" / "code_map.csv"
+        if not path.is_file():
+            raise PlotError(f"{path}: no such file")
+        with path.open(newline="") as handle:
+            rows = [row for row in csv.DictReader(handle) if float(row["temp_c"]) == 27.0]
+        if len(rows) != 256:
+            raise PlotError(f"{path}: {len(rows)} codes at 27 C")
+        codes = np.array([int(row["code"]) for row in rows])
+        volts = np.array([float(row["vref_v"]) for row in rows])
+        axis.plot(codes, volts, color=COLOURS[corner], label=corner)
+    axis.legend(fontsize=8)
+    return save(fig, folder, "datasheet_vref_code.png", files)
+
+
+def draw(run, core_run, folder):
+    run, core_run = Path(run), Path(core_run)
+    files = []
+    temperature, samples = vref_temperature(run, folder, files)
+    curves = "\n\n".join([
+        f"![VREF against temperature]({temperature})\n\nTrimmed VREF from -40 to 125 C at the sign-off corners "
+        f"and over {samples} mismatch runs at tt, each trimmed by the product procedure (`trim` bench).",
+        f"![PSRR]({psrr(core_run, folder, files)})\n\nSupply rejection with the extracted core (`psrr` bench of "
+        "`signoff/storb_core.toml`).",
+        f"![noise]({noise(run, folder, files)})\n\nOutput noise density from `.noise` (`noise` bench).",
+        f"![start-up]({startup(run, folder, files)})\n\nVREF (solid) and VDDA (dashed) after a 10 µs ramp "
+        "(`startup` bench).",
+        f"![VREF against code]({vref_code(run, folder, files)})\n\nVREF at 27 C against the code, from the model "
+        "fitted at each corner (`model` bench).",
+    ])
+    return {"curves": curves, "trim": "", "register": "", "files": files}
+
