@@ -10,7 +10,7 @@ SIGNOFF_CORNERS := tt,ss_cold,ff_hot
 CROSSINGS := ss_hot,ss_cold_3v6,ff_cold,ff_hot_3v0,ss_cold_rlow,ff_hot_rhigh,sf_cold,fs_hot
 GDS := build/gds/storb_core.gds
 
-.PHONY: all deps sizing sim sim-pex corners layout layout-png pex trim trim-table test offset-budget mc
+.PHONY: all deps sizing sim sim-pex corners layout layout-png pex trim trim-table test offset-budget mc logic flow
 
 all: sim
 
@@ -78,3 +78,7 @@ offset-budget:
 # trim bench over $(SEEDS) mismatch seeds at tt, ss_cold and ff_hot; MC_SEED= (empty) gives CI's seeds
 mc:
 	$(PYTHON) tools/mc_summary.py --samples $(SEEDS) --jobs $(JOBS) $(if $(MC_SEED),--seed $(MC_SEED))
+
+# trim register: Icarus testbench against the reference model
+logic:
+	$(PYTHON) benches/logic.py
