@@ -56,7 +56,7 @@ module storb_trim_reg_tb;
 
         failures++;
         if (failures <= REPORTED)
-            $display("FAIL %s at %0t ns: %s", what, $time, fault);
+            $display("FAIL %s at %t: %s", what, $realtime, fault);
     endtask
 
     task automatic check_held(input string what);
@@ -265,6 +265,7 @@ module storb_trim_reg_tb;
     end
 
     initial begin
+        $timeformat(-9, 0, " ns", 0);
         test_reset();
         test_all_codes();
         test_chain();
