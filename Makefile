@@ -82,3 +82,7 @@ mc:
 # trim register: Icarus testbench against the reference model
 logic:
 	$(PYTHON) benches/logic.py
+
+# trim register: stock OpenROAD flow on sky130hd, routed and timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/flow.py
