@@ -10,7 +10,7 @@ SIGNOFF_CORNERS := tt,ss_cold,ff_hot
 CROSSINGS := ss_hot,ss_cold_3v6,ff_cold,ff_hot_3v0,ss_cold_rlow,ff_hot_rhigh,sf_cold,fs_hot
 GDS := build/gds/storb_core.gds
 
-.PHONY: all deps sizing sim sim-pex corners layout layout-png pex trim trim-table test offset-budget mc logic flow
+.PHONY: all deps sizing sim sim-pex corners layout layout-png pex trim trim-table test offset-budget mc logic flow logic-gates
 
 all: sim
 
@@ -86,3 +86,7 @@ logic:
 # trim register: stock OpenROAD flow on sky130hd, routed and timed at the slow and fast corners
 flow:
 	$(PYTHON) flow/flow.py
+
+# the same testbench on the routed netlist of the last make flow, with the kit's functional cell models
+logic-gates:
+	$(PYTHON) benches/logic.py --netlist build/flow/results/sky130hd/storb_trim_reg/base/6_final.v

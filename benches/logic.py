@@ -1,5 +1,6 @@
 """Logic bench: the trim register and its reference model in Icarus, judged by the testbench's own
 summary."""
+import argparse
 import os
 import re
 import shutil
@@ -60,7 +61,20 @@ def run(command, folder, timeout, what):
     return result.stdout
 
 
-def main():
+def gate_sources(netlist):
+    """The routed netlist with the kit's functional cell models in place of the RTL."""
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    found = [models / "primitives.v", models / "sky130_fd_sc_hd.v", Path(netlist).resolve()]
+    for path in found:
+        if not path.is_file():
+            raise BenchError(f"no {path}")
+    return found + SOURCES[1:]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", help="gate-level netlist to simulate in place of the RTL")
+    args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -68,9 +82,14 @@ def main():
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
 
+    sources = SOURCES
+    options = ["-Wall"]
+    if args.netlist:
+        sources = gate_sources(args.netlist)
+        options = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
     image = folder / "storb_trim_reg_tb.vvp"
     image.unlink(missing_ok=True)
-    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", TOP, "-o", str(image)] + [str(source) for source in SOURCES],
+    run(["iverilog", "-g2012", *options, "-Wno-timescale", "-s", TOP, "-o", str(image)] + [str(source) for source in sources],
         folder, COMPILE_TIMEOUT_S, "compile")
     output = run(["vvp", "-n", str(image)], folder, RUN_TIMEOUT_S, "simulation")
 

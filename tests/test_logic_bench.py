@@ -47,7 +47,7 @@ def test_missing_tool_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(logic.shutil, "which", lambda tool: None)
     with pytest.raises(logic.BenchError, match="not on PATH"):
-        logic.main()
+        logic.main([])
 
 
 def test_compile_error_fails(monkeypatch, tmp_path):
@@ -56,4 +56,4 @@ def test_compile_error_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(logic, "SOURCES", [broken])
     with pytest.raises(logic.BenchError, match="compile exited"):
-        logic.main()
+        logic.main([])
