@@ -21,6 +21,8 @@ set_input_delay -clock CLK -clock_fall -min 0.0 [get_ports SDI]
 # RST_N is asynchronous and is released with CLK and LATCH stopped, so it keeps only a bound on its spread
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]
+
+# SDO is taken on the next register's rising edge
 set_output_delay -clock CLK -max 10.0 [get_ports SDO]
 set_output_delay -clock CLK -min 0.0 [get_ports SDO]
 set_load 0.05 [get_ports SDO]
@@ -28,5 +30,6 @@ set_load 0.05 [get_ports SDO]
 # TRIM only feeds the level shifters of the trim bits and is static once latched, so it gets a load and no output delay
 set_load 0.01 [get_ports {TRIM[*]}]
 
+# on-chip variation
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
