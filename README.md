@@ -42,7 +42,7 @@ VREF ≈ β·VBE3 + K·ΔVBE, where β = R3/(R3 + R4) ≈ 0.974 and K = 1 + (R2 
 
 The start-up holds no current once the core runs. At power-up its node k is low, so the leaker feeds the injection into the mirror input. The mirror's quarter-size sense output, taken after the gf filter, charges k against a reference of 1.08 times a quarter of the injection, so k rises only once the follower adds its own current. Until VREF is up, an NMOS on VREF keeps k low, because a core stalled at a low VREF can already carry some string current. Once k reaches VDDA the leaker has no gate drive (`leak_na`, below 1e-4 nA at every corner). After a collapse VREF and the follower gate fall, the hold pulls k low and the start-up runs again.
 
-The trim register `storb_trim_reg` (SystemVerilog on sky130hd, VDDD domain) is not written yet. Its serial protocol is fixed here so that the RTL, its testbench and the tester program share one definition:
+The trim register `storb_trim_reg` (`rtl/storb_trim_reg.sv`, SystemVerilog on sky130hd, VDDD domain) loads the code serially. Its protocol is the one definition that the RTL, its testbench and the tester program share:
 
 | signal | rule |
 |---|---|
@@ -52,7 +52,7 @@ The trim register `storb_trim_reg` (SystemVerilog on sky130hd, VDDD domain) is n
 | LATCH | acts on its own rising edge, not sampled by CLK: copies the shift register to TRIM[7:0] |
 | CLK while LATCH is high | ignored, so a LATCH pulse never shifts in a ninth bit |
 
-A tester sends eight CLK pulses with the code on SDI, stops CLK or keeps it running, and pulses LATCH.
+A tester sends eight CLK pulses with the code on SDI, stops CLK or keeps it running, and pulses LATCH. Both LATCH edges must stay at least 10 ns from a rising CLK edge, and RST_N is released with CLK and LATCH stopped. CLK reaches the shift register through a clock gate that opens only while CLK is low, so LATCH may rise or fall in either phase of CLK without cutting a pulse short or adding an edge.
 
 ## Ports
 
