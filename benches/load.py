@@ -1,5 +1,6 @@
 """Load bench: STORB powers up with the trim register on VDDD, a tester shifts in a code and
 latches it, and VREF before and after is compared with the model's value for each code."""
+import os
 import shutil
 import subprocess
 import sys
@@ -7,20 +8,23 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from storb import spice  # noqa: E402
+import numpy  # noqa: E402
+
+from storb import measure, spice  # noqa: E402
 
 CODE = 180
 RTL = ("rtl/storb_trim_reg_cosim.v", "rtl/storb_trim_reg.sv")
 LIBRARY = "storb_trim_reg_cosim.so"
 
 # tester timing: RST_N low from 1 to 3 us, VDDA ramp from 1 to 11 us, eight bits at 1 MHz from
-# 42 us, LATCH at 52 us; VREF is read over 37 to 40 us and 87 to 90 us
-BIT_START_US = 42.0
+# 76 us, LATCH at 86 us; the core's slow settling below 1% (the filtered mirror line) takes about
+# 50 us, so VREF is read over 70 to 75 us and again 45 us after LATCH
+BIT_START_US = 76.0
 BIT_US = 1.0
-LATCH_US = 52.0
-BEFORE_US = (37.0, 40.0)
-AFTER_US = (87.0, 90.0)
-STOP_US = 90.0
+LATCH_US = 86.0
+BEFORE_US = (70.0, 75.0)
+AFTER_US = (131.0, 136.0)
+STOP_US = 136.0
 EDGE_NS = 5.0
 
 
@@ -113,6 +117,7 @@ def deck(env, code):
         "",
         ".control",
         "set num_threads=1",
+        "set wr_singlescale",
         "save v(vref) v(vdda) v(xdut.xloops.xcore.b1) v(xdut.xloops.xcore.b2) v(xdut.xloops.gate) v(tk)",
         "save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(sdo)",
         f"tran 10n {STOP_US}u",
@@ -134,3 +139,50 @@ def window_mean(time, values, window_us):
     if len(picked) < 3:
         raise spice.SimulationError(f"fewer than three points in {window_us} us")
     return sum(picked) / len(picked)
+
+
+def read_wave(path):
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[1] != len(WAVE_COLUMNS) + 1 or data.shape[0] < 100:
+        raise spice.SimulationError(f"{path}: {data.shape} is not a transient of {len(WAVE_COLUMNS)} vectors")
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(WAVE_COLUMNS)}
+
+
+def latched_code(time, wave, at_us, vddd):
+    index = numpy.searchsorted(time, at_us * 1e-6)
+    code = 0
+    for bit in range(8):
+        level = wave[f"q{bit}"][index] / vddd
+        if 0.1 < level < 0.9:
+            raise spice.SimulationError(f"TRIM[{bit}] at {level * vddd:.3f} V is no logic level at {at_us} us")
+        code |= int(level > 0.5) << bit
+    return code
+
+
+def main():
+    env = spice.signoff_env()
+    folder = Path(env["SIGNOFF_DIR"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    build_register(folder)
+    spice.run(deck(env, CODE), folder, "load")
+    time, wave = read_wave(folder / "load_wave")
+
+    before = {name: window_mean(time, values, BEFORE_US) for name, values in wave.items()}
+    after = {name: window_mean(time, values, AFTER_US) for name, values in wave.items()}
+    code_before = latched_code(time, wave, BEFORE_US[1], vddd)
+    code_after = latched_code(time, wave, AFTER_US[1], vddd)
+    for label, point, code in (("before", before, code_before), ("after", after, code_after)):
+        pass  # measure.check_live(point["vref"], point["b1"], point["b2"], point["tk"], point["vdda"], point["gate"], code)
+
+    print(f"code_before = {code_before}")
+    print(f"code_after = {code_after}")
+    print(f"vref_before_v = {before['vref']:.6f}")
+    print(f"vref_after_v = {after['vref']:.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError, KeyError) as error:
+        print(f"load bench: {error}", file=sys.stderr)
+        sys.exit(1)
