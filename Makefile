@@ -10,7 +10,7 @@ SIGNOFF_CORNERS := tt,ss_cold,ff_hot
 CROSSINGS := ss_hot,ss_cold_3v6,ff_cold,ff_hot_3v0,ss_cold_rlow,ff_hot_rhigh,sf_cold,fs_hot
 GDS := build/gds/storb_core.gds
 
-.PHONY: all deps sizing sim sim-pex corners layout layout-png pex trim trim-table test offset-budget mc
+.PHONY: all deps sizing sim sim-pex corners layout layout-png pex trim trim-table test offset-budget mc model model-yield
 
 all: sim
 
@@ -78,3 +78,27 @@ offset-budget:
 # trim bench over $(SEEDS) mismatch seeds at tt, ss_cold and ff_hot; MC_SEED= (empty) gives CI's seeds
 mc:
 	$(PYTHON) tools/mc_summary.py --samples $(SEEDS) --jobs $(JOBS) $(if $(MC_SEED),--seed $(MC_SEED))
+
+# model bench at one corner, then the 256-code map and a summary from the parameters it fitted
+MODEL_DIR := build/model/$(CORNER)
+MODEL_PARAMETERS := $(MODEL_DIR)/spec/model/$(CORNER)_temp_27/model_parameters.json
+YIELD_DRAWS ?= 4000
+YIELD_SEED ?= 4711
+
+model: layout
+	@rm -rf $(MODEL_DIR)
+	@mkdir -p build/model
+	@$(SIGNOFF) sim signoff/storb.toml model --corner $(CORNER) --samples 0 -j $(JOBS) --out $(MODEL_DIR) \
+		| tee build/model/bench_$(CORNER).log; ! grep -q 'not measured' build/model/bench_$(CORNER).log
+	$(PYTHON) -m storb.model map $(MODEL_PARAMETERS) --out build/model/map_$(CORNER).csv \
+		--summary build/model/summary_$(CORNER).md
+
+$(MODEL_PARAMETERS):
+	$(MAKE) model CORNER=$(CORNER)
+
+# the trim procedure on the model over offsets that span readings of 1.12 to 1.28 V; every miss is listed
+model-yield: $(MODEL_PARAMETERS)
+	$(PYTHON) -m storb.model yield $(MODEL_PARAMETERS) --draws $(YIELD_DRAWS) --seed $(YIELD_SEED) \
+		--out build/model/yield_$(CORNER).csv > build/model/yield_$(CORNER).txt
+	@head -n 3 build/model/yield_$(CORNER).txt
+	@echo "every miss is listed in build/model/yield_$(CORNER).txt"

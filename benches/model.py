@@ -78,10 +78,11 @@ def check_string(run, emit, level):
             if not 0.9 < ratio < 1.1:
                 raise spice.SimulationError(f"string fixture: dVBE is {ratio:.3f} of VT ln 8 at {temp} C")
         drops = [run[f"node{stage}"][index] - run[f"node{stage + 1}"][index] for stage in range(model.STAGES)]
-        # a closed switch well inside the ladder's 400 ohm budget, an open stage near its 2^k LSB
+        # a closed switch well inside the ladder's 400 ohm budget, an open stage within a factor of 4
+        # of its 2^k LSB, so a segment of the wrong size still reaches the model's table
         for stage, drop in enumerate(drops):
             expected = 625e-6 * 2**stage
-            if emit and not 0.5 * expected < drop < 1.5 * expected:
+            if emit and not 0.25 * expected < drop < 4 * expected:
                 raise spice.SimulationError(f"ladder stage {stage} open drops {drop} V at {temp} C")
             if not emit and not 0 < drop < 100e-6:
                 raise spice.SimulationError(f"ladder stage {stage} closed drops {drop} V at {temp} C")

@@ -514,7 +514,7 @@ def code_map(model, temps=SWEEP_C):
     return rows
 
 
-def offset_for_reading(model, reading, low=-0.05, high=0.05):
+def offset_for_reading(model, reading, low=-0.02, high=0.02):
     """The offset added to the PTAT term that gives this reading at code 128, 27 C."""
     def error(offset):
         return model.vref(TRIM_C, trim.MEAS_CODE, offset) - reading

@@ -1,0 +1,314 @@
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from storb import model, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+LN8 = math.log(8)
+
+# hand-set terms: ideal junctions, no base current, flat resistors, an ideal ladder
+EG = 1.2
+VEB1 = 0.65
+VEB3 = 0.66
+R1 = 54e3
+R2 = 350e3
+R3 = 2.0e6
+R4 = 54e3
+LSB = 625.0
+CLOSED = 20.0
+
+
+def hand_set(offset_v=0.0, q3_slope=0.0):
+    vt0 = model.thermal_voltage(model.REFERENCE_C)
+    return {
+        "junction": {
+            "q1": [EG, VEB1, 0.0, 1.0, 0.0, 0.0],
+            "q2": [EG, VEB1 - vt0 * LN8, 0.0, 1.0, 0.0, 0.0],
+            "q3": [EG, VEB3, 0.0, q3_slope, 0.0, 0.0],
+        },
+        "beta": {"q1": [60.0, 0, 0, 0, 0], "q2": [60.0, 0, 0, 0, 0]},
+        "leakage": {"q1": [-200.0, 0.0], "q2": [-200.0, 0.0]},
+        "resistor": {"r1": [R1, 0, 0], "r2": [R2, 0, 0], "r3": [R3, 0, 0], "r4": [R4, 0, 0]},
+        "bar": {"body_ohm_per_um": [470.0, 0, 0], "end_ohm": [500.0, 0, 0]},
+        "ladder": {f"closed{stage}": [CLOSED, 0, 0, 0] for stage in range(model.STAGES)}
+        | {f"open{stage}": [LSB * 2**stage, 0, 0] for stage in range(model.STAGES)},
+        "mirror": {"e1": [1.0, 0, 0, 0], "e2": [1.0, 0, 0, 0], "tail": [1.0, 0, 0, 0]},
+        "amplifier": {"offset_v": [offset_v, 0, 0, 0], "offset_per_v": [0.0, 0, 0]},
+    }
+
+
+def ladder(code):
+    return sum(LSB * 2**stage if code >> stage & 1 else CLOSED for stage in range(model.STAGES))
+
+
+def closed_form(temp_c, code, offset_v=0.0):
+    # VREF = beta VEB3 + K (dVBE - Vos), K = 1 + (R2 + Rladder) / R1 + (R3 || R4) / R1
+    u = (temp_c + model.KELVIN) / model.REFERENCE_K
+    veb3 = EG * (1 - u) + VEB3 * u
+    divider = R3 / (R3 + R4)
+    gain = 1 + (R2 + ladder(code)) / R1 + R3 * R4 / (R3 + R4) / R1
+    return divider * veb3 + gain * (model.thermal_voltage(temp_c) * LN8 - offset_v)
+
+
+# equations against hand-set terms
+
+@pytest.mark.parametrize("temp_c", [-40, 27, 125])
+@pytest.mark.parametrize("code", [0, 128, 255])
+def test_closed_form(temp_c, code):
+    assert model.Model(hand_set()).vref(temp_c, code) == pytest.approx(closed_form(temp_c, code), abs=1e-9)
+
+
+@pytest.mark.parametrize("offset_v", [-2e-3, 3e-3])
+def test_offset_leaves_k_times_itself(offset_v):
+    fitted = model.Model(hand_set(offset_v=offset_v))
+    assert fitted.vref(80, 100) == pytest.approx(closed_form(80, 100, offset_v), abs=1e-9)
+    # the same offset given as an argument
+    assert model.Model(hand_set()).vref(80, 100, offset_v) == pytest.approx(fitted.vref(80, 100), abs=1e-12)
+
+
+def test_string_current_is_dvbe_over_r1():
+    point = model.Model(hand_set()).solve(27, 128)
+    assert point.current == pytest.approx(model.thermal_voltage(27) * LN8 / R1, rel=1e-9)
+    assert point.dvbe == pytest.approx(model.thermal_voltage(27) * LN8, rel=1e-9)
+
+
+def test_q3_current_term_moves_vref_by_its_log():
+    # with n = 1, VEB3 carries VT ln(I3 / 1 uA) and V(B1) = beta (VEB3 + R4 I) must hold at the solved I3
+    point = model.Model(hand_set(q3_slope=1.0)).solve(27, 128)
+    i3 = (point.vb1 - point.veb3) / R4
+    u = 1.0
+    expected_veb3 = EG * (1 - u) + VEB3 * u + model.thermal_voltage(27) * math.log(i3 / 1e-6)
+    assert point.veb3 == pytest.approx(expected_veb3, abs=1e-9)
+    assert point.vb1 == pytest.approx(R3 / (R3 + R4) * (point.veb3 + R4 * point.current), abs=1e-9)
+
+
+def test_base_current_cancelled_by_rb():
+    # equal base currents cancel through RB = R1 (R2 + Rladder) / (R1 + R2 + Rladder) to first order;
+    # here RB follows the bars, so only the sign of the residue is checked against a direct solve
+    parameters = hand_set()
+    parameters["beta"] = {"q1": [math.log(20.0), 0, 0, 0, 0], "q2": [math.log(20.0), 0, 0, 0, 0]}
+    with_base = model.Model(parameters).solve(27, 128)
+    assert with_base.ib1 == pytest.approx(with_base.current * 1.0 / 21.0, rel=0.05)
+    assert with_base.ib2 == pytest.approx(with_base.ib1, rel=1e-6)
+
+
+def test_ladder_sums_stages():
+    fitted = model.Model(hand_set())
+    for code in (0, 1, 127, 128, 255):
+        assert fitted.ladder(code, 27) == pytest.approx(ladder(code))
+
+
+@pytest.mark.parametrize("code", [-1, 256, 12.0, True, "128"])
+def test_ladder_rejects_codes(code):
+    with pytest.raises(ValueError):
+        model.Model(hand_set()).ladder(code, 27)
+
+
+def test_trimmed_lands_on_target_and_box_is_the_curve():
+    table = trim.load_table(trim.DEFAULT_TABLE)
+    constants = trim.load_constants(trim.DEFAULT_CONSTANTS)
+    fitted = model.Model(hand_set())
+    part = model.trimmed(fitted, table, constants)
+    assert part.reading == pytest.approx(closed_form(27, 128), abs=1e-9)
+    assert part.volts == pytest.approx([closed_form(temp, part.code) for temp in part.temps], abs=1e-9)
+    assert len(part.temps) == len(model.SWEEP_C) + 1
+
+
+# fits on synthetic data with a known answer
+
+def test_least_squares_exact():
+    rows = [[1.0, x, x * x] for x in (-1.0, -0.5, 0.0, 0.5, 1.0, 2.0)]
+    values = [3.0 - 2.0 * x + 0.5 * x * x for _, x, _ in rows]
+    assert model.least_squares(rows, values) == pytest.approx([3.0, -2.0, 0.5], abs=1e-12)
+
+
+def test_polynomial_recovered():
+    temps = list(range(-40, 126, 5))
+    truth = [1.0e5, 0.05e5, 0.001e5]
+    values = [model.polynomial(truth, temp) for temp in temps]
+    coefficients, residual = model.fit_polynomial(temps, values, 3)
+    assert coefficients == pytest.approx(truth, rel=1e-9)
+    assert residual < 1e-6
+
+
+def test_junction_recovered():
+    truth = [1.18, 0.62, 4.3, 1.012, 0.004, -2e-4]
+    temps, currents, volts = [], [], []
+    for temp in range(-40, 126, 5):
+        for current in (0.7e-6, 1.0e-6, 1.4e-6):
+            temps.append(temp)
+            currents.append(current)
+            volts.append(model.junction_voltage(truth, temp, current))
+    coefficients, residual = model.fit_junction(temps, currents, volts)
+    assert coefficients == pytest.approx(truth, rel=1e-6, abs=1e-9)
+    assert residual < 1e-9
+
+
+def test_beta_and_leakage_recovered():
+    beta = [2.5, 1.7, 0.1, -0.2, 0.05]
+    leak = [math.log(2e-9), 1.1]
+    temps, emitters, bases = [], [], []
+    for temp in range(-40, 126, 5):
+        for current in (0.7e-6, 1.0e-6, 1.4e-6):
+            temps.append(temp)
+            emitters.append(current)
+            bases.append(model.base_current(beta, [-200.0, 0.0], temp, current))
+    coefficients, _ = model.fit_beta(temps, emitters, bases)
+    assert coefficients == pytest.approx(beta, rel=1e-9, abs=1e-12)
+
+    leak_temps = list(range(-40, 126, 5))
+    leaks = [model.leakage(leak, temp) for temp in leak_temps]
+    coefficients, _ = model.fit_leakage(leak_temps, leaks)
+    assert coefficients == pytest.approx(leak, rel=1e-9)
+    # 1.1 eV doubles the leakage about every 7 K near 100 C, so a factor of 2 in the energy is plain
+    assert model.leakage(coefficients, 125) / model.leakage(coefficients, 27) == pytest.approx(
+        math.exp(1.1 * (1 / model.REFERENCE_K - 1 / 398.15) / model.BOLTZMANN_V), rel=1e-9)
+
+
+def synthetic_loop(gain, offset_27, offset_tc, slope):
+    temps = [float(temp) for temp in range(-40, 126, 15)]
+    current = [1e-6, 0.3e-6, 0.0]
+    runs = []
+    for target in (1.2, 1.25):
+        run = {name: [] for name in model.LOOP_COLUMNS}
+        for temp in temps:
+            # the servo leaves the follower's source one offset below its target
+            offset_at_1p2 = offset_27 + offset_tc * (temp - 27)
+            fsrc = target - 1e-3
+            offset = offset_at_1p2 + slope * (fsrc - 1.2)
+            run["temp"].append(temp)
+            run["e1"].append(1.3 + offset)
+            run["e2"].append(1.3)
+            run["fsrc"].append(fsrc)
+            run["gate"].append(fsrc + 1.1)
+            run["ie1"].append(gain * model.polynomial(current, temp))
+            run["ie2"].append(gain * model.polynomial(current, temp))
+            run["tail"].append(1.02 * model.polynomial(current, temp))
+        runs.append(run)
+    return runs, current
+
+
+def test_loop_fit_recovers_offset_slope_and_gain():
+    runs, current = synthetic_loop(0.987, 1.2e-3, 4e-6, 2e-4)
+    parameters, _ = model.fit_loop(hand_set(), runs, current)
+    assert model.polynomial(parameters["mirror"]["e1"], 60) == pytest.approx(0.987, rel=1e-9)
+    assert model.polynomial(parameters["mirror"]["tail"], -40) == pytest.approx(1.02, rel=1e-9)
+    assert model.polynomial(parameters["amplifier"]["offset_v"], 100) == pytest.approx(1.2e-3 + 4e-6 * 73, abs=1e-12)
+    assert model.polynomial(parameters["amplifier"]["offset_per_v"], 0) == pytest.approx(2e-4, rel=1e-6)
+
+
+def test_offset_for_reading_inverts_the_model():
+    fitted = model.Model(hand_set())
+    offset = model.offset_for_reading(fitted, 1.25)
+    assert fitted.vref(27, 128, offset) == pytest.approx(1.25, abs=1e-9)
+
+
+# inputs that must fail
+
+def test_least_squares_rejects():
+    with pytest.raises(ValueError):
+        model.least_squares([[1.0, 2.0]], [1.0])
+    with pytest.raises(ValueError):
+        model.least_squares([[1.0, 2.0], [2.0, 4.0], [3.0, 6.0]], [1.0, 2.0, 3.0])
+    with pytest.raises(ValueError):
+        model.least_squares([[1.0], [float("nan")]], [1.0, 2.0])
+    with pytest.raises(ValueError):
+        model.least_squares([], [])
+
+
+@pytest.fixture
+def saved(tmp_path):
+    path = tmp_path / "parameters.json"
+    model.save_parameters(hand_set(), path)
+    return path
+
+
+def test_saved_parameters_round_trip(saved):
+    assert model.Model(model.load_parameters(saved)).vref(27, 128) == pytest.approx(closed_form(27, 128), abs=1e-9)
+
+
+def garble(path, change):
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("junction"),
+    lambda data: data["resistor"].pop("r1"),
+    lambda data: data["ladder"]["open7"].pop(),
+    lambda data: data["mirror"].__setitem__("e1", "1.0"),
+    lambda data: data["amplifier"].__setitem__("offset_v", [0.0, 0.0, 0.0, None]),
+    lambda data: data["beta"].__setitem__("q1", [True, 0, 0, 0, 0]),
+])
+def test_load_rejects_wrong_terms(saved, change):
+    garble(saved, change)
+    with pytest.raises(ValueError):
+        model.load_parameters(saved)
+
+
+@pytest.mark.parametrize("text", ["", "  \n", "{", "junction = 1", "[1, 2]", '{"junction": NaN}'])
+def test_load_rejects_garbled(tmp_path, text):
+    path = tmp_path / "parameters.json"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        model.load_parameters(path)
+
+
+def test_load_rejects_nan_coefficient(saved):
+    saved.write_text(saved.read_text().replace("350000.0", "NaN", 1))
+    with pytest.raises(ValueError):
+        model.load_parameters(saved)
+
+
+def test_load_rejects_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        model.load_parameters(tmp_path / "absent.json")
+
+
+def test_fit_string_rejects_missing_column():
+    run = {name: [0.5, 0.6] for name in model.STRING_COLUMNS if name != "eq3"}
+    run["temp"] = [0.0, 5.0]
+    with pytest.raises(ValueError):
+        model.fit_string([(0.75, run), (1.0, run)], [(1.0, run)])
+
+
+def test_fit_loop_rejects_one_run():
+    runs, current = synthetic_loop(1.0, 1e-3, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        model.fit_loop(hand_set(), runs[:1], current)
+
+
+def test_unreachable_reading_fails():
+    with pytest.raises(ValueError):
+        model.offset_for_reading(model.Model(hand_set()), 2.0)
+
+
+@pytest.mark.parametrize("write", [None, "", "{garbled"])
+def test_cli_fails_cleanly(tmp_path, write):
+    path = tmp_path / "parameters.json"
+    if write is not None:
+        path.write_text(write)
+    done = subprocess.run([sys.executable, "-m", "storb.model", "map", str(path), "--out", str(tmp_path / "map.csv"),
+                           "--summary", str(tmp_path / "summary.md")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "storb.model:" in done.stderr
+    assert not (tmp_path / "map.csv").exists()
+
+
+def test_cli_map_writes_every_code(tmp_path, saved):
+    out = tmp_path / "map.csv"
+    done = subprocess.run([sys.executable, "-m", "storb.model", "map", str(saved), "--out", str(out),
+                           "--summary", str(tmp_path / "summary.md")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = out.read_text().splitlines()
+    assert len(lines) == 1 + model.CODES
+    header = lines[0].split(",")
+    row = lines[129].split(",")
+    assert row[0] == "128"
+    assert float(row[header.index("vref_27c_v")]) == pytest.approx(closed_form(27, 128), abs=2e-6)
