@@ -1,6 +1,6 @@
-"""Model bench: the block fixtures, the fit, the product trim on the model's own reading, and the
-model's trimmed VREF against the transistors' from -40 to 125 C."""
 import importlib.util
+import math
+import os
 import sys
 import time
 from pathlib import Path
@@ -74,7 +74,7 @@ def check_string(run, emit, level):
             raise spice.SimulationError(f"string fixture: VEB3 {veb3} V at {temp} C, level {level}")
         if emit:
             dvbe = (run["e1"][index] - run["bq1"][index]) - (run["e2"][index] - run["b2"][index])
-            ratio = dvbe / (model.thermal_voltage(temp) * 2.0794415)
+            ratio = dvbe / (model.thermal_voltage(temp) * math.log(8))
             if not 0.9 < ratio < 1.1:
                 raise spice.SimulationError(f"string fixture: dVBE is {ratio:.3f} of VT ln 8 at {temp} C")
         drops = [run[f"node{stage}"][index] - run[f"node{stage + 1}"][index] for stage in range(model.STAGES)]
@@ -159,7 +159,7 @@ def main():
     loop = loop_fixture(env, folder, current)
     parameters, loop_residuals = model.fit_loop(parameters, loop, current)
     residuals.update(loop_residuals)
-    parameters["corner"] = env.get("SIGNOFF_CORNER") or "unknown"
+    parameters["corner"] = os.environ.get("SIGNOFF_CORNER") or "unknown"
     model.save_parameters(parameters, folder / "model_parameters.json")
     fixtures_s = time.monotonic() - started
 

@@ -538,10 +538,11 @@ def trim_yield(model, table, constants, draws, seed, reading_low=1.12, reading_h
     results = []
     for _ in range(draws):
         offset = generator.uniform(offset_low, offset_high)
+        reading = model.vref(TRIM_C, trim.MEAS_CODE, offset)
         try:
             part = trimmed(model, table, constants, offset)
         except ValueError as error:
-            results.append((offset, None, None, None, None, str(error)))
+            results.append((offset, reading, None, None, None, f"untrimmable ({error})"))
             continue
         misses = []
         if abs(part.vref_trim - target_v) > vref_window_v:
@@ -631,21 +632,21 @@ def _yield(model, table, constants, args):
     results = trim_yield(model, table, constants, args.draws, args.seed)
     lines = ["offset_mv,reading_v,code,vref_trim_v,box_ppm,miss"]
     failures = []
-    for offset, reading, code, vref_trim, box, miss in results:
-        if reading is None:
-            lines.append(f"{offset * 1e3:.4f},,,,,{miss}")
-            failures.append(f"offset {offset * 1e3:+.3f} mV: {miss}")
+    for offset, reading, code, vref_trim, box, miss in sorted(results, key=lambda row: row[1]):
+        if code is None:
+            lines.append(f"{offset * 1e3:.4f},{reading:.5f},,,,untrimmable")
+            failures.append(f"reading {reading:.5f} V: {miss}")
             continue
         lines.append(f"{offset * 1e3:.4f},{reading:.5f},{code},{vref_trim:.5f},{box:.2f},{miss}")
         if miss:
             failures.append(f"reading {reading:.5f} V, code {code}, VREF {vref_trim:.5f} V, box {box:.1f} ppm/C: {miss}")
     args.out.write_text("\n".join(lines) + "\n")
-    passed = [row for row in results if row[1] is not None and not row[5]]
+    passed = [row for row in results if row[2] is not None and not row[5]]
     print(f"draws = {len(results)}")
     print(f"failures = {len(failures)}")
     if passed:
         print(f"passing readings span {min(row[1] for row in passed):.5f} to {max(row[1] for row in passed):.5f} V")
-    for line in sorted(failures):
+    for line in failures:
         print(line)
     return 0
 
