@@ -77,3 +77,19 @@ Hand-run decks without `set ngbehavior=hsa` gave PSRR at 10 Hz 4 to 23 dB away f
 ## Crossings: a stall near 0.75 V at sf, -40 C
 
 At the sf_cold crossing (slow NMOS, fast PMOS, -40 C, 3.0 V) start-up took 30.7 µs, start-up with VDDD late 28.9 µs, and the code step dipped 404 mV (`make corners`). The hold's NMOS on VREF (4/1 µm) let k rise at VREF = 0.76 V, where the core, once the injection stopped, crept up from 0.75 V for another 15 µs. The same stall left a second DC solution at the ff_cold crossing, where the line bench's sweep at code 255 jumped between 0.80 and 2.17 V and gave no figures. A long 1/20 µm sense device releases k only near the final VREF. Start-up at sf_cold is then 18.4 µs, the thinnest margin of the start-up rows, and the ff_cold line bench converges.
+
+## Supply stimulus restored by reset
+
+The stability bench shares its supplies with the other benches, where VDDA carries `ac 1`. An `alter vdda acmag=0` placed before the loop over codes was undone by the `reset` of each code, and Tian's injections then ran with the supply driven too: pm_global read 180° and the global loop's peak gain 35 dB (`signoff sim ... stab`, tt). The `alter` now follows each `reset`, and the figures equal those of the hand-wired bench to the last digit.
+
+## Trim register: reset release and hold at the fast corner
+
+The first constraints timed RST_N from the falling CLK edge. That put the reset release on the active edge of the falling-edge SDO register, and the flow inserted a delay cell to repair the removal check. RST_N is asynchronous and is released with the clocks stopped, so it now has a 10 ns max-delay limit that ignores clock latency, and its hold check is a false path. With a hold margin of 0.1 ns the fast corner's hold slack was 0.112 ns on the shift-register chain. A margin of 0.25 ns gives 0.473 ns (`signoff sim signoff/storb.toml flow`).
+
+## Verilator model and a reset held from time zero
+
+Through d_cosim the Verilator model of the register never reset when RST_N was low from time zero, and TRIM read 0 instead of 128, because the model acts on a falling edge that a pin held low from the start never makes. The load bench and the register's ngspice check start RST_N high and pull it low after VDDD is up.
+
+## Model fixtures
+
+A DC temperature sweep of the string fixture that started from the state left by the sweep before settled on a false point with the string near 0.3 V. Each sweep now starts after `alterparam` and a `reset`. An emitter left floating with no emitter current charged up when hot, let Q1 conduct and spoiled R1, so emitters that are off are held at 0 V through 1 kΩ. Q2's base-collector leakage (4.6 nA at 125 C at tt) draws current from B2 and turns the trimmed curve up above 115 C. R1 is taken as a slope against current and the leakage is a model term. Without it the model misses the transistors by 1.85 mV (`signoff sim signoff/storb.toml model`, tt).
