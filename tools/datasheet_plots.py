@@ -1,5 +1,4 @@
 """Plots of the datasheet, from the files that the benches of the latest signoff run wrote."""
-import csv
 from pathlib import Path
 
 import matplotlib
@@ -8,7 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from storb import spice  # noqa: E402
+from storb import model, vectors  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -91,17 +90,11 @@ def startup(run, folder, files):
 
 def vref_code(run, folder, files):
     fig, axis = figure("VREF against code at 27 C (model)", "code", "VREF (V)")
+    codes = np.arange(256)
     for corner in CORNERS:
-        path = run / "spec" / "model" / f"{corner}_temp_27" / "code_map.csv"
-        if not path.is_file():
-            raise PlotError(f"{path}: no such file")
-        with path.open(newline="") as handle:
-            rows = [row for row in csv.DictReader(handle) if float(row["temp_c"]) == 27.0]
-        if len(rows) != 256:
-            raise PlotError(f"{path}: {len(rows)} codes at 27 C")
-        codes = np.array([int(row["code"]) for row in rows])
-        volts = np.array([float(row["vref_v"]) for row in rows])
-        axis.plot(codes, volts, color=COLOURS[corner], label=corner)
+        fitted = model.Model(model.load_parameters(run / "spec" / "model" / f"{corner}_temp_27" /
+                                                   "model_parameters.json"))
+        axis.plot(codes, [fitted.vref(27.0, int(code)) for code in codes], color=COLOURS[corner], label=corner)
     axis.legend(fontsize=8)
     return save(fig, folder, "datasheet_vref_code.png", files)
 
