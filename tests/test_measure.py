@@ -1,12 +1,12 @@
-import cmath
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from storb.measure import box_tc_ppm, psrr_db, read_table, worst
-
-CASES = Path(__file__).resolve().parent / "cases"
+from storb.measure import (box_tc_ppm, from_start, loop_margins, psrr_db, saturation_margin, settling_time, spread,
+                           tian_loop_gain, window_average, worst, zero_tc)
+from storb.vectors import read_wrdata
 
 
 # box method
@@ -129,29 +129,291 @@ def test_psrr_rejects_bad_input(freqs, transfer, at_hz):
         psrr_db(freqs, transfer, at_hz)
 
 
-# wrdata files
-
-def test_read_table_one_pole():
-    freqs, real, imaginary = read_table(CASES / "wrdata_onepole.txt")
-    assert freqs == [1.0, 10.0, 100.0, 1000.0, 10000.0]
-    assert real[3] == 5e-4 and imaginary[3] == -5e-4
-    transfer = [complex(re, im) for re, im in zip(real, imaginary)]
-    assert psrr_db(freqs, transfer, 1e3) == pytest.approx(60 + 10 * math.log10(2), abs=1e-6)
-    assert cmath.isclose(transfer[1], one_pole(10.0), rel_tol=1e-8)
+def test_psrr_from_wrdata_case():
+    found = read_wrdata(Path(__file__).resolve().parent / "cases" / "wrdata_onepole.txt")
+    assert psrr_db(found["frequency"], found["v(out)"], 1e3) == pytest.approx(60 + 10 * math.log10(2), abs=1e-6)
 
 
-@pytest.mark.parametrize(
-    "name",
-    [
-        "wrdata_nan.txt",
-        "wrdata_inf.txt",
-        "wrdata_header.txt",
-        "wrdata_ragged.txt",
-        "wrdata_comma.txt",
-        "wrdata_empty.txt",
-        "wrdata_absent.txt",
-    ],
-)
-def test_read_table_rejects_bad_file(name):
+def test_psrr_swapped_sign_is_caught():
+    transfer = [1 / one_pole(freq) * H0**2 for freq in GRID]
+    assert psrr_db(GRID, transfer, 10.0) == pytest.approx(60.0, abs=0.05)
+    assert psrr_db(GRID, transfer, 1e5) == pytest.approx(20.0, abs=0.05)
+
+
+# spread
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_both_orders(order):
+    items = [(0, 78.3), (128, 77.8), (255, 85.3)]
+    assert spread(dict(items[::order])) == pytest.approx(7.5)
+    assert spread([value for _, value in items][::order]) == pytest.approx(7.5)
+
+
+@pytest.mark.parametrize("values", [{}, {0: 1.0}, {0: 1.0, 128: math.nan}, [1.0, None]])
+def test_spread_rejects_bad_input(values):
     with pytest.raises(ValueError):
-        read_table(CASES / name)
+        spread(values)
+
+
+# waveforms
+
+def ramp():
+    time = np.linspace(0, 10e-6, 1001)
+    return time, 1.2 * time / 10e-6
+
+
+def test_window_average_of_a_ramp():
+    time, values = ramp()
+    assert window_average(time, values, 5e-6, 10e-6) == pytest.approx(0.9, rel=1e-12)
+    # edges between samples are interpolated
+    assert window_average(time, values, 5.0005e-6, 9.9995e-6) == pytest.approx(0.9, rel=1e-12)
+
+
+@pytest.mark.parametrize("start, stop", [(5e-6, 11e-6), (-1e-6, 5e-6), (6e-6, 5e-6)])
+def test_window_average_rejects_window_outside(start, stop):
+    time, values = ramp()
+    with pytest.raises(ValueError):
+        window_average(time, values, start, stop)
+
+
+@pytest.mark.parametrize("time, values", [([0, 1, 1, 2], [1, 1, 1, 1]), ([0, 1, 2], [1, math.nan, 1]), ([0, 1], [1])])
+def test_waveform_rejects_bad_input(time, values):
+    with pytest.raises(ValueError):
+        window_average(time, values, 0, 1)
+
+
+def test_from_start():
+    time, values = ramp()
+    kept = from_start(time, values, 5e-6)
+    assert kept.min() == pytest.approx(0.6) and kept.max() == pytest.approx(1.2)
+    with pytest.raises(ValueError):
+        from_start(time, values, 11e-6)
+
+
+# 1% settling
+
+TAU = 1e-6
+STEP = 1e-9
+
+
+def exponential(start, final=1.2, dip=0.5):
+    """VREF that falls by dip at start and recovers with one time constant; 1% is crossed at tau ln(dip / 1%)."""
+    time = np.arange(0, 30e-6 + STEP / 2, STEP)
+    values = np.where(time < start, final, final * (1 - dip * np.exp(-(time - start) / TAU)))
+    return time, values
+
+
+@pytest.mark.parametrize("start", [2e-6, 11e-6])
+def test_settling_of_an_exponential(start):
+    time, values = exponential(start)
+    expected = TAU * math.log(0.5 / 0.01)
+    assert settling_time(time, values, 1.2, start) == pytest.approx(expected, abs=2 * STEP)
+
+
+def test_settling_counts_from_start_not_from_zero():
+    time, values = exponential(5e-6)
+    assert settling_time(time, values, 1.2, 5e-6) == pytest.approx(TAU * math.log(50), abs=2 * STEP)
+    assert settling_time(time, values, 1.2, 0) == pytest.approx(5e-6 + TAU * math.log(50), abs=2 * STEP)
+
+
+def test_settling_band_is_a_percent_of_final():
+    time, values = exponential(2e-6)
+    assert settling_time(time, values, 1.2, 2e-6, band=0.1) == pytest.approx(TAU * math.log(5), abs=2 * STEP)
+
+
+def test_never_leaves_the_band_after_start():
+    time, values = exponential(2e-6, dip=0.005)
+    assert settling_time(time, values, 1.2, 2e-6) == 0.0
+
+
+def test_settles_before_start():
+    time, values = exponential(2e-6)
+    assert settling_time(time, values, 1.2, 20e-6) == 0.0
+
+
+def test_settling_never_settles():
+    time = np.linspace(0, 10e-6, 101)
+    values = np.where(np.arange(101) % 2, 1.0, 1.2)
+    assert settling_time(time, values, 1.2, 1e-6) == pytest.approx(time[-2] - 1e-6)
+
+
+@pytest.mark.parametrize("final, start", [(0.0, 1e-6), (math.nan, 1e-6), (1.2, 31e-6), (1.2, -1e-6)])
+def test_settling_rejects_bad_input(final, start):
+    time, values = exponential(2e-6)
+    with pytest.raises(ValueError):
+        settling_time(time, values, final, start)
+
+
+# Tian's loop gain on a network solved here: a probe (voltage source from the load node y to the
+# driver node x, current source into y) in a loop of two transconductors, with T = gm1 Zz gm2 (Zx || Zy)
+
+FREQS = np.logspace(1, 8, 281)
+
+
+def network(freq, stages):
+    s = 2j * math.pi * freq
+    gm1, gm2 = 1e-4, 2e-5
+    y_x, y_y, y_z = 1 / 2e6 + s * 1e-12, 1 / 5e5 + s * 2e-12, 1 / 1e6 + s * 0.5e-12
+    if stages == 1:
+        expected = gm1 / (y_x + y_y)
+    else:
+        expected = gm1 / y_z * gm2 / (y_x + y_y)
+
+    def solve(vt, it):
+        # unknowns vy, vx, vz, probe current (into its positive node y)
+        a = np.zeros((4, 4), dtype=complex)
+        b = np.zeros(4, dtype=complex)
+        a[0, 0], a[0, 3], b[0] = y_y, 1, it
+        a[1, 1], a[1, 3] = y_x, -1
+        if stages == 1:
+            a[1, 0] += gm1
+            a[2, 2] = 1
+        else:
+            a[2, 2], a[2, 0] = y_z, gm1
+            a[1, 2] -= gm2
+        a[3, 0], a[3, 1], b[3] = 1, -1, vt
+        vy, _, _, current = np.linalg.solve(a, b)
+        return vy, current
+
+    return solve(1, 0), solve(0, 1), expected
+
+
+@pytest.mark.parametrize("stages", [1, 2])
+def test_tian_against_closed_form(stages):
+    runs = [network(freq, stages) for freq in FREQS]
+    gain = tian_loop_gain([run[0][0] for run in runs], [run[0][1] for run in runs],
+                          [run[1][0] for run in runs], [run[1][1] for run in runs])
+    expected = np.array([run[2] for run in runs])
+    assert expected[0].real > 10
+    assert np.allclose(gain, expected, rtol=1e-9)
+
+
+def test_tian_rejects_unequal_or_bad_vectors():
+    with pytest.raises(ValueError):
+        tian_loop_gain([1, 2], [1, 2], [1, 2], [1])
+    with pytest.raises(ValueError):
+        tian_loop_gain([1, math.nan], [1, 2], [1, 2], [1, 2])
+
+
+# margins
+
+def poles(gain, *pole_hz, delay_s=0.0):
+    loop = gain * np.exp(-2j * math.pi * FREQS * delay_s)
+    for pole in pole_hz:
+        loop = loop / (1 + 1j * FREQS / pole)
+    return loop
+
+
+def test_one_pole_margins():
+    # |T| = 1 at f = p sqrt(A^2 - 1), phase -atan(sqrt(A^2 - 1))
+    found = loop_margins(FREQS, poles(100.0, 1e3))
+    assert found.crossings == 1
+    assert found.pm_deg == pytest.approx(180 - math.degrees(math.atan(math.sqrt(100**2 - 1))), abs=0.05)
+    # no crossing of 180 degrees: the largest gain, negated
+    assert found.gm_db == pytest.approx(-40.0, abs=0.01)
+    assert found.peak_db == pytest.approx(40.0, abs=0.01)
+
+
+def test_two_pole_margins():
+    # equal poles: |T| = 1 at f = p sqrt(A - 1), phase -2 atan(sqrt(A - 1))
+    found = loop_margins(FREQS, poles(100.0, 1e4, 1e4))
+    assert found.pm_deg == pytest.approx(180 - 2 * math.degrees(math.atan(math.sqrt(99))), abs=0.05)
+    assert found.pm_deg == pytest.approx(11.48, abs=0.05)
+    assert found.gm_db == pytest.approx(-40.0, abs=0.01)
+
+
+def test_three_pole_gain_margin():
+    # three equal poles reach -180 degrees at p sqrt(3), where |T| = A / 8
+    found = loop_margins(FREQS, poles(4.0, 1e5, 1e5, 1e5))
+    # the crossing is interpolated between points 40 a decade apart
+    assert found.gm_db == pytest.approx(20 * math.log10(8 / 4), abs=0.1)
+    assert found.pm_deg > 0
+    unstable = loop_margins(FREQS, poles(16.0, 1e5, 1e5, 1e5))
+    assert unstable.gm_db == pytest.approx(20 * math.log10(8 / 16), abs=0.1)
+
+
+def test_delay_moves_only_the_phase():
+    # a pure delay after one pole: the crossing stays at p sqrt(A^2 - 1), its phase drops by 360 f tau
+    crossing = 1e3 * math.sqrt(100**2 - 1)
+    found = loop_margins(FREQS, poles(100.0, 1e3, delay_s=1e-6))
+    expected = 180 - math.degrees(math.atan(math.sqrt(100**2 - 1))) - 360 * crossing * 1e-6
+    assert found.pm_deg == pytest.approx(expected, abs=0.1)
+
+
+def test_modulus_margin_of_a_low_gain_loop():
+    # a gain of 0.5 behind a delay that reaches 180 degrees at 1 MHz: no 0 dB crossing, so the phase
+    # margin is 180, and min |1 + T| = 0.5 gives 2 asin(0.25) and a peak of 1/|1 + T| of 6.02 dB
+    found = loop_margins(FREQS, poles(0.5, delay_s=0.5e-6))
+    assert found.crossings == 0 and found.pm_deg == 180
+    assert found.modulus_deg == pytest.approx(28.955, abs=0.001)
+    assert found.peaking_db == pytest.approx(6.0206, abs=0.0001)
+    assert found.peak_db == pytest.approx(-6.0206, abs=0.0001)
+    assert found.gm_db == pytest.approx(6.0206, abs=0.01)
+
+
+def test_margins_reject_bad_loop():
+    with pytest.raises(ValueError):
+        loop_margins(FREQS, poles(10.0, 1e3)[:-1])
+    with pytest.raises(ValueError):
+        loop_margins(FREQS[::-1], poles(10.0, 1e3))
+    with pytest.raises(ValueError):
+        loop_margins(FREQS, np.zeros(len(FREQS)))
+
+
+# zero-TC voltage and trimmed box
+
+TEMPS = np.arange(-40, 126, 1.0)
+
+
+def family(curvature=0.0):
+    """VREF at the lowest and highest code: A + B (T - 42) - c (T - 42)^2 with A, B linear in the code,
+    A from 1.15 to 1.27 V and B from -0.2 to +0.3 mV/C, so the slope is zero at alpha 0.4 (A 1.198 V)."""
+    def sweep(a, b):
+        return a + b * (TEMPS - 42) - curvature * (TEMPS - 42) ** 2
+    return sweep(1.15, -2e-4), sweep(1.27, 3e-4)
+
+
+def test_zero_tc_linear():
+    low, high = family()
+    v0, box = zero_tc(TEMPS, low, high)
+    assert v0 == pytest.approx(1.198 + 0.0 * -15, abs=1e-12)
+    # trimmed to 1.200 V at 27 C: 1.153 + 0.1125 alpha = 1.2, slope -2e-4 + 5e-4 alpha
+    alpha = 0.047 / 0.1125
+    assert box == pytest.approx(abs(-2e-4 + 5e-4 * alpha) * 165, rel=1e-9)
+
+
+def test_zero_tc_curved():
+    low, high = family(curvature=2e-6)
+    v0, _ = zero_tc(TEMPS, low, high)
+    assert v0 == pytest.approx(1.198 - 2e-6 * 15**2, abs=1e-12)
+
+
+def test_zero_tc_swapped_codes_agree():
+    low, high = family(curvature=2e-6)
+    assert zero_tc(TEMPS, high, low) == pytest.approx(zero_tc(TEMPS, low, high), abs=1e-12)
+
+
+def test_zero_tc_rejects_bad_sweeps():
+    low, high = family()
+    with pytest.raises(ValueError):
+        zero_tc(TEMPS[::2], low[::2], high[::2])
+    with pytest.raises(ValueError):
+        zero_tc(TEMPS, low, low)
+    with pytest.raises(ValueError):
+        zero_tc(TEMPS, low, high[:-1])
+
+
+# saturation margin
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_saturation_margin_least_of_sweep(order):
+    vds = np.array([-0.60, -0.55, -0.70])[::order]
+    vdsat = np.array([-0.10, -0.12, -0.08])[::order]
+    assert saturation_margin(vds, vdsat) == pytest.approx(0.43)
+
+
+def test_saturation_margin_rejects_bad_input():
+    with pytest.raises(ValueError):
+        saturation_margin([0.5, 0.6], [0.1])
+    with pytest.raises(ValueError):
+        saturation_margin([0.5, math.nan], [0.1, 0.1])
