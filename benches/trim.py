@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from storb import measure, spice, trim  # noqa: E402
+from storb import live, measure, spice, trim, vectors  # noqa: E402
 
 TRIM_TEMP_C = 27
 # 5 C steps: the bow of a trimmed part is a few mV over 165 C, so the box misses at most a few uV
@@ -18,6 +18,9 @@ def deck(title, body, code, env):
         spice.netlist_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]),
         spice.bench_text("benches/drive.spice"),
         ".control",
+        "set filetype=ascii",
+        "set wr_singlescale",
+        "set wr_vecnames",
         f"alterparam code = {code}",
         "reset",
         body,
@@ -27,26 +30,10 @@ def deck(title, body, code, env):
     ])
 
 
-LIVE = """
-let dvbe = 8.617333e-5 * (v(tk) + 273.15) * ln(8)
-let ratio = (v(xdut.xloops.xcore.b2) - v(xdut.xloops.xcore.b1)) / dvbe
-let margin = min(vecmin(v(vdda) - v(xdut.xloops.gate)), vecmin(v(xdut.xloops.gate))) - 0.3
-let vmin = vecmin(v(vref))
-let vmax = vecmax(v(vref))
-let rmin = vecmin(ratio)
-let rmax = vecmax(ratio)
-print vmin vmax rmin rmax margin
-"""
-
+NODES = " ".join(live.node_names("xdut.xloops").values())
 
 # the reading is taken at code 128 and the trimmed part is aimed at 1.200 V, so both windows sit there
-LIVE_CENTRE_V = 1.200
-LIVE_HALF_WIDTH_V = 0.080
-
-
-def live(found):
-    return (LIVE_CENTRE_V - LIVE_HALF_WIDTH_V < found["vmin"] and found["vmax"] < LIVE_CENTRE_V + LIVE_HALF_WIDTH_V
-            and found["rmin"] > 0.5 and found["rmax"] < 1.5 and found["margin"] > 0)
+TARGET_V = 1.200
 
 
 def main():
@@ -54,12 +41,11 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
 
     # tester reading at code 128
-    body = f"set temp = {TRIM_TEMP_C}\nop\nlet vref_meas = v(vref)\nprint vref_meas\n" + LIVE
-    log = spice.run(deck("STORB trim reading at code 128", body, 128, env), folder, "trim_reading")
-    found = spice.figures(log, ["vref_meas", "vmin", "vmax", "rmin", "rmax", "margin"])
-    if not live(found):
-        raise spice.SimulationError(f"reading taken from a dead operating point: {found}")
-    vmeas = found["vref_meas"]
+    body = f"set temp = {TRIM_TEMP_C}\nop\nwrite trim_reading.raw {NODES}\n"
+    spice.run(deck("STORB trim reading at code 128", body, 128, env), folder, "trim_reading")
+    point = vectors.read_raw_plot(folder / "trim_reading.raw")
+    print(f"reading: {live.check_vectors(point, 'xdut.xloops', TARGET_V)}")
+    vmeas = float(point["v(vref)"][0])
 
     # product procedure, with the committed typical table only
     table = trim.load_table(trim.DEFAULT_TABLE)
@@ -67,24 +53,21 @@ def main():
     result = trim.choose_code(vmeas, table, constants)
     code = result.code
 
-    # trimmed part over temperature
+    # trimmed part over temperature; the trim temperature is off the sweep's grid, so its point
+    # comes from its own operating point
     start, stop, step = SWEEP
-    body = (f"dc temp {start} {stop} {step}\nwrdata vref_temp v(vref)\n" + LIVE
-            + f"set temp = {TRIM_TEMP_C}\nop\nlet vref_trim = v(vref)\nprint vref_trim\n")
-    log = spice.run(deck("STORB trimmed VREF over temperature", body, code, env), folder, "trim_sweep")
-    found = spice.figures(log, ["vmin", "vmax", "rmin", "rmax", "margin", "vref_trim"])
-    if not live(found):
-        raise spice.SimulationError(f"trimmed part not live over temperature: {found}")
-    columns = measure.read_table(folder / "vref_temp")
-    temps, volts = columns[0], columns[1]
+    body = (f"dc temp {start} {stop} {step}\nwrdata trim_sweep.txt {NODES}\n"
+            f"set temp = {TRIM_TEMP_C}\nop\nwrite trim_point.raw {NODES}\n")
+    spice.run(deck("STORB trimmed VREF over temperature", body, code, env), folder, "trim_sweep")
+    sweep = vectors.read_wrdata(folder / "trim_sweep.txt")
+    print(f"trimmed part over temperature: {live.check_vectors(sweep, 'xdut.xloops', TARGET_V)}")
+    point = vectors.read_raw_plot(folder / "trim_point.raw")
+    print(f"trimmed part at {TRIM_TEMP_C} C: {live.check_vectors(point, 'xdut.xloops', TARGET_V)}")
+    temps, volts = sweep["v(tk)"], sweep["v(vref)"]
     if len(temps) != (stop - start) // step + 1:
         raise spice.SimulationError(f"temperature sweep has {len(temps)} points")
-
-    # the trim temperature is off the sweep's grid, so its point comes from its own operating point
-    at_trim = [found["vref_trim"]]
-    if not abs(at_trim[0] - 1.200) < 0.08:
-        raise spice.SimulationError(f"trimmed VREF at {TRIM_TEMP_C} C is {at_trim[0]} V, not live")
-    temps, volts = temps + [TRIM_TEMP_C], volts + at_trim
+    at_trim = [float(point["v(vref)"][0])]
+    temps, volts = list(temps) + [TRIM_TEMP_C], list(volts) + at_trim
 
     print(f"vref_meas_v = {vmeas:.6f}")
     print(f"code = {code}")
