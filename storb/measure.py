@@ -2,14 +2,10 @@ import bisect
 import cmath
 import math
 import numbers
-import re
 from collections.abc import Mapping
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
-
-NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 
 def _is_real(value):
@@ -241,36 +237,3 @@ def saturation_margin(vds, vdsat):
     if not np.all(np.isfinite(vds)) or not np.all(np.isfinite(vdsat)):
         raise ValueError("VDS or VDSsat is not finite")
     return float(np.min(np.abs(vds) - np.abs(vdsat)))
-
-
-def read_table(path):
-    """Columns of an ngspice wrdata file, each a list of floats."""
-    path = Path(path)
-    try:
-        lines = path.read_text(encoding="utf-8").splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}") from None
-
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        row = []
-        for field in fields:
-            bare = field.lower().lstrip("+-")
-            if bare == "nan":
-                raise ValueError(f"{path}, line {number}: NaN")
-            if not NUMBER.fullmatch(field) and bare not in ("inf", "infinity"):
-                raise ValueError(f"{path}, line {number}: cannot parse {field!r}")
-            value = float(field)
-            if not math.isfinite(value):
-                raise ValueError(f"{path}, line {number}: {field!r} is not finite")
-            row.append(value)
-        if rows and len(row) != len(rows[0]):
-            raise ValueError(f"{path}, line {number}: {len(row)} columns, earlier lines have {len(rows[0])}")
-        rows.append(row)
-
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    return [list(column) for column in zip(*rows)]

@@ -4,8 +4,6 @@ and writes trim/constants.toml. Run after tools/trim_table.py whenever the core 
 An input offset moves the string current, and with it VB1, so the constants come from runs with an
 offset forced by a current into E1 that spans readings from 1.12 to 1.28 V."""
 import argparse
-import importlib.util
-import os
 import sys
 import tempfile
 from pathlib import Path
@@ -13,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from storb import measure, spice, trim  # noqa: E402
+from storb import spice, trim, vectors  # noqa: E402
 
 LEAVES = ("storb_core", "storb_amp", "storb_follower", "storb_mirror", "storb_startup", "storb_trim_bit")
 CODES = (0, 128, 255)
@@ -25,26 +23,27 @@ FORCED_STEP = 0.005e-6
 FORCED_MAX = 0.40e-6
 READING_SPAN_V = (1.12, 1.28)
 CHECK_MAX_MV = 0.3
-
-
-def kit_lines():
-    spec = importlib.util.spec_from_file_location("trim_table", ROOT / "tools" / "trim_table.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.kit_lines(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SCALE = "i-sweep"
 
 
 def deck():
-    lines = ["STORB trim constants at tt, 27 C", *kit_lines(), ".temp 27", ".param vdd=3.3 vddd=1.8"]
+    lines = ["STORB trim constants at tt, 27 C", *spice.kit_lines("tt"), ".temp 27", ".param vdd=3.3 vddd=1.8"]
     lines += [f".include {ROOT / 'cells' / (leaf + '.spice')}" for leaf in LEAVES]
     lines += [f".include {ROOT / parent}" for parent in spice.PARENTS]
-    lines += [spice.bench_text("benches/drive.spice"), "idown 0 xdut.xloops.e2 0", "iup 0 xdut.xloops.e1 0", ".control"]
+    lines += [spice.bench_text("benches/drive.spice"), "idown 0 xdut.xloops.e2 0", "iup 0 xdut.xloops.e1 0", ".control",
+              "set wr_singlescale", "set wr_vecnames"]
     for code in CODES:
         for direction in ("down", "up"):
             lines += [f"alterparam code = {code}", "reset", f"dc i{direction} 0 {FORCED_MAX} {FORCED_STEP}",
-                      f"wrdata vref_code_{code}_{direction} v(vref)"]
-    lines += ["let done = 1", "print done", ".endc", ".end", ""]
+                      f"wrdata vref_code_{code}_{direction}.txt v(vref)"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def sweep(path):
+    """Forced current and VREF of one sweep, as lists."""
+    found = vectors.read_wrdata(path, [SCALE, "v(vref)"])
+    return [list(found[SCALE]), list(found["v(vref)"])]
 
 
 def runs_from(columns_by_code):
@@ -75,11 +74,10 @@ def main():
 
     table = trim.load_table(trim.DEFAULT_TABLE)
     with tempfile.TemporaryDirectory(prefix="storb_fit_") as folder:
-        log = spice.run(deck(), folder, "fit")
-        spice.figures(log, ["done"])
+        spice.run(deck(), folder, "fit")
         columns = {}
         for code in CODES:
-            down, up = (measure.read_table(Path(folder) / f"vref_code_{code}_{direction}") for direction in ("down", "up"))
+            down, up = (sweep(Path(folder) / f"vref_code_{code}_{direction}.txt") for direction in ("down", "up"))
             # the down sweep reversed and signed, then the up sweep without its repeated zero
             columns[code] = [[-value for value in down[0][::-1]] + up[0][1:], down[1][::-1] + up[1][1:]]
     runs = runs_from(columns)

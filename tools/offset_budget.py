@@ -5,9 +5,7 @@ For each group of devices the cells are copied with mult=1e12 on every other kit
 the kit's models scales mismatch only, and VREF is simulated over a fixed set of mismatch seeds.
 sigma(VREF) of a group divided by the offset gain K is that group's input-referred offset."""
 import argparse
-import importlib.util
 import math
-import os
 import re
 import statistics
 import sys
@@ -18,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from storb import spice  # noqa: E402
+from storb import live, spice, vectors  # noqa: E402
 
 LEAVES = ("storb_core", "storb_amp", "storb_follower", "storb_mirror", "storb_startup", "storb_trim_bit")
 CELL_FILES = [f"cells/{leaf}.spice" for leaf in LEAVES] + list(spice.PARENTS)
@@ -54,16 +52,9 @@ OFFSET_STEP_V = 1e-3
 WORKERS = 2
 
 
-def kit_lines():
-    spec = importlib.util.spec_from_file_location("trim_table", ROOT / "tools" / "trim_table.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.kit_lines(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
 def header(seed):
     lines = []
-    for line in kit_lines():
+    for line in spice.kit_lines("tt"):
         if re.match(r"\.param\s+MC_MM_SWITCH\s*=", line, re.I):
             line = f".param MC_MM_SWITCH={1 if seed is not None else 0}"
         lines.append(line)
@@ -167,39 +158,38 @@ def insert_offset(lines):
     return lines[:end] + [f"voffset {gate}_offset {gate} dc {{offset_v}}"] + lines[end:]
 
 
-LIVE = """op
-let vref_v = v(vref)
-let dvbe = 8.617333e-5 * (v(tk) + 273.15) * ln(8)
-let ratio = (v(xdut.xloops.xcore.b2) - v(xdut.xloops.xcore.b1)) / dvbe
-let margin = min(v(vdda) - v(xdut.xloops.gate), v(xdut.xloops.gate)) - 0.3
-print vref_v ratio margin"""
+LOOPS = "xdut.xloops"
+CODE = 128
+
+
+def live_body(name):
+    return f"op\nwrite {name}.raw " + " ".join(live.node_names(LOOPS).values())
 
 
 def deck(title, lines, paths, body):
     return "\n".join([title, *lines, *(f".include {path}" for path in paths),
                       spice.bench_text("benches/drive.spice"),
-                      ".control", "set num_threads=1", body, ".endc", ".end", ""])
+                      ".control", "set num_threads=1", "set filetype=ascii", body, ".endc", ".end", ""])
 
 
-def vref(log, what):
-    found = spice.figures(log, ["vref_v", "ratio", "margin"])
-    if not (1.12 < found["vref_v"] < 1.28 and 0.5 < found["ratio"] < 1.5 and found["margin"] > 0):
-        raise spice.SimulationError(f"{what}: operating point not live: {found}")
-    return found["vref_v"]
+def vref(path, what):
+    """VREF of a live operating point written by live_body."""
+    try:
+        point = vectors.read_raw_plot(path)
+        live.check_vectors(point, LOOPS, live.expected_vref(CODE))
+    except ValueError as error:
+        raise spice.SimulationError(f"{what}: {error}") from None
+    return float(point["v(vref)"][0])
 
 
 def offset_gain(texts, owner, folder, lines=None):
     paths = write_cells(texts, owner, None, folder / "gain", offset=True)
-    body = "\n".join([LIVE, "let vref_low = vref_v",
-                      f"alterparam offset_v = {OFFSET_STEP_V}", "reset", LIVE])
+    body = "\n".join([live_body("gain_low"), f"alterparam offset_v = {OFFSET_STEP_V}", "reset", live_body("gain_high")])
     lines = header(None) if lines is None else lines
     text = deck("STORB offset gain at code 128", lines + [".param offset_v=0"], paths, body)
-    log = spice.run(text, folder / "gain", "gain")
-    values = [float(match[1]) for match in re.finditer(r"^vref_v\s*=\s*(\S+)", log, re.M)]
-    if len(values) != 2:
-        raise spice.SimulationError(f"offset gain run printed {len(values)} VREF values, not 2")
-    vref(log, "offset gain")
-    return abs(values[1] - values[0]) / OFFSET_STEP_V
+    spice.run(text, folder / "gain", "gain")
+    low, high = (vref(folder / "gain" / f"gain_{side}.raw", "offset gain") for side in ("low", "high"))
+    return abs(high - low) / OFFSET_STEP_V
 
 
 def sigma_of(texts, owner, label, seeds, folder):
@@ -208,9 +198,9 @@ def sigma_of(texts, owner, label, seeds, folder):
     paths = write_cells(texts, owner, keep, folder / slug / "cells")
     values = []
     for seed in seeds:
-        text = deck(f"STORB offset budget, {label}, seed {seed}", header(seed), paths, LIVE)
-        log = spice.run(text, folder / slug, f"seed_{seed}")
-        values.append(vref(log, f"{label}, seed {seed}"))
+        text = deck(f"STORB offset budget, {label}, seed {seed}", header(seed), paths, live_body(f"seed_{seed}"))
+        spice.run(text, folder / slug, f"seed_{seed}")
+        values.append(vref(folder / slug / f"seed_{seed}.raw", f"{label}, seed {seed}"))
     return label, values
 
 
