@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import os
 import subprocess
 import sys
@@ -6,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from storb.live import DeadPoint, check
 from storb.trim import EXIT_RAIL_MISS, choose_code, fit_constants, load_constants, load_table, parse_reading, predict
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -351,22 +353,28 @@ def bench_module():
     return module
 
 
-def found(vmin, vmax, rmin=0.95, rmax=1.05, margin=0.2):
-    return {"vmin": vmin, "vmax": vmax, "rmin": rmin, "rmax": rmax, "margin": margin}
+def live(vmin, vmax, rmin=0.95, rmax=1.05, margin=0.2):
+    """The trim bench's live check on a sweep that spans vmin to vmax and rmin to rmax at 27 C."""
+    dvbe = 8.617333e-5 * 300.15 * math.log(8)
+    try:
+        check(vref=[vmin, vmax], b1=[0.7, 0.7], b2=[0.7 + rmin * dvbe, 0.7 + rmax * dvbe], temp_c=27, vdda=3.3,
+              gate=0.3 + margin, expected_v=bench_module().TARGET_V)
+    except DeadPoint:
+        return False
+    return True
 
 
 def test_trimmed_window_is_centred_on_target():
-    live = bench_module().live
     # a part trimmed at a rail code sits near 1.200 V, far from that code's untrimmed VREF
-    assert live(found(1.1975, 1.2025))
-    assert live(found(1.1201, 1.2799))
-    assert not live(found(1.1199, 1.2000))
-    assert not live(found(1.2000, 1.2801))
-    assert not live(found(1.0400, 1.0450))
-    assert not live(found(1.3550, 1.3600))
-    assert not live(found(1.1975, 1.2025, rmin=0.4))
-    assert not live(found(1.1975, 1.2025, rmax=1.6))
-    assert not live(found(1.1975, 1.2025, margin=0.0))
+    assert live(1.1975, 1.2025)
+    assert live(1.1201, 1.2799)
+    assert not live(1.1199, 1.2000)
+    assert not live(1.2000, 1.2801)
+    assert not live(1.0400, 1.0450)
+    assert not live(1.3550, 1.3600)
+    assert not live(1.1975, 1.2025, rmin=0.4)
+    assert not live(1.1975, 1.2025, rmax=1.6)
+    assert not live(1.1975, 1.2025, margin=0.0)
 
 
 # make trim: the reading never reaches a shell
