@@ -25,9 +25,17 @@ def live_names(loops=LOOPS):
     return list(live.node_names(loops).values())
 
 
-def operating_point(path, loops, expected_v):
+def labelled(label, check, *args):
+    """check(*args), with label in front of the reason when the point is dead."""
+    try:
+        return check(*args)
+    except live.DeadPoint as error:
+        raise live.DeadPoint(f"{label}: {error}") from None
+
+
+def operating_point(path, loops, expected_v, label):
     point = vectors.read_raw_plot(path, live_names(loops))
-    return live.check_vectors(point, loops, expected_v), point
+    return labelled(label, live.check_vectors, point, loops, expected_v)
 
 
 # start-up
@@ -59,8 +67,8 @@ def startup_run(folder, run):
 
     found = {key: settled(key) for key in names}
     vend = found["vref"]
-    state = live.check(vend, found["b1"], found["b2"], found["temp_c"], found["vdda"], found["gate"],
-                       live.expected_vref(final_code))
+    state = labelled(f"run {run}", live.check, vend, found["b1"], found["b2"], found["temp_c"], found["vdda"],
+                     found["gate"], live.expected_vref(final_code))
     print(f"run {run}: {state}, final vref {vend:.6g} V against the operating point's {vop:.6g} V")
     if abs(vend - vop) > 1e-3 * vend:
         raise live.DeadPoint(f"run {run}: final VREF {vend:.6g} V is not the operating point's {vop:.6g} V")
@@ -123,7 +131,7 @@ def line(folder):
     names += [mirror_vector(device, quantity) for device in devices for quantity in ("vds", "vdsat")]
     for code in CODES:
         sweep = vectors.read_wrdata(folder / f"line_code_{code}.txt", names)
-        state = live.check_vectors(sweep, LOOPS, live.expected_vref(code))
+        state = labelled(f"code {code}", live.check_vectors, sweep, LOOPS, live.expected_vref(code))
         print(f"code {code}: {state}")
         dv[code] = (state.vref_max - state.vref_min) * 1000
         vsd[code] = float((sweep["v(vdda)"] - sweep[f"v({LOOPS}.tail)"]).min()) * 1000
@@ -150,7 +158,7 @@ def line(folder):
 def psrr(folder):
     low, high = {}, {}
     for code in CODES:
-        state, _ = operating_point(folder / f"psrr_op_code_{code}.raw", LOOPS, live.expected_vref(code))
+        state = operating_point(folder / f"psrr_op_code_{code}.raw", LOOPS, live.expected_vref(code), f"code {code}")
         print(f"code {code}: {state}")
         ac = vectors.read_raw_plot(folder / f"psrr_code_{code}.raw", ["frequency", "v(vref)"])
         freqs = ac["frequency"].real
@@ -188,7 +196,8 @@ def loop_gain(folder, loop, code):
 def stab(folder):
     local, global_ = {}, {}
     for code in CODES:
-        state, _ = operating_point(folder / f"stab_op_code_{code}.raw", STAB_LOOPS, live.expected_vref(code))
+        path = folder / f"stab_op_code_{code}.raw"
+        state = operating_point(path, STAB_LOOPS, live.expected_vref(code), f"code {code}")
         print(f"code {code}: {state}")
         local[code] = loop_gain(folder, "local", code)
         if local[code].crossings == 0:
@@ -234,7 +243,7 @@ def noise_sum(folder):
 
 
 def noise_figures(folder):
-    state, _ = operating_point(folder / "noise_op.raw", LOOPS, live.expected_vref(NOISE_CODE))
+    state = operating_point(folder / "noise_op.raw", LOOPS, live.expected_vref(NOISE_CODE), f"code {NOISE_CODE}")
     print(f"live: {state}")
     density = vectors.read_wrdata(folder / "noise_density.txt", ["frequency", "onoise_spectrum"])
     if abs(density["frequency"][0] - NOISE_FIRST_HZ) > 1e-9:
@@ -252,7 +261,8 @@ def core(folder):
     sweeps = {}
     for code in CORE_CODES:
         sweep = vectors.read_wrdata(folder / f"core_code_{code}.txt", live_names())
-        print(f"code {code}: {live.check_vectors(sweep, LOOPS, live.expected_vref(code))}")
+        state = labelled(f"code {code}", live.check_vectors, sweep, LOOPS, live.expected_vref(code))
+        print(f"code {code}: {state}")
         sweeps[code] = sweep
     temps = sweeps[CORE_CODES[0]]["v(tk)"]
     if not (sweeps[CORE_CODES[1]]["v(tk)"] == temps).all():

@@ -88,7 +88,7 @@ def test_psrr_known_answer(tmp_path, monkeypatch, capsys):
 def test_psrr_dead_code_prints_no_figures(tmp_path, monkeypatch, capsys):
     status, figures, err = run_post(psrr_folder(tmp_path, dead_code=127), "psrr", monkeypatch, capsys)
     assert status == 1 and not figures
-    assert "not live" in err
+    assert "code 127: operating point not live" in err
 
 
 @pytest.mark.parametrize("fault", ["missing", "empty", "garbled"])
