@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy  # noqa: E402
 
-from storb import measure, spice  # noqa: E402
+from storb import blocks, live, measure, model, spice, vectors  # noqa: E402
 
 CODE = 180
 RTL = ("rtl/storb_trim_reg_cosim.v", "rtl/storb_trim_reg.sv")
@@ -118,10 +118,11 @@ def deck(env, code):
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
+        "set wr_vecnames",
         "save v(vref) v(vdda) v(xdut.xloops.xcore.b1) v(xdut.xloops.xcore.b2) v(xdut.xloops.gate) v(tk)",
         "save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(sdo)",
         f"tran 10n {STOP_US}u",
-        "wrdata load_wave v(vref) v(vdda) v(xdut.xloops.xcore.b1) v(xdut.xloops.xcore.b2) v(xdut.xloops.gate) "
+        "wrdata load_wave.txt v(vref) v(vdda) v(xdut.xloops.xcore.b1) v(xdut.xloops.xcore.b2) v(xdut.xloops.gate) "
         "v(tk) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)",
         ".endc",
         ".end",
@@ -130,32 +131,27 @@ def deck(env, code):
     return "\n".join(lines)
 
 
-WAVE_COLUMNS = ("vref", "vdda", "b1", "b2", "gate", "tk", "q7", "q6", "q5", "q4", "q3", "q2", "q1", "q0")
+WAVE = {"vref": "v(vref)", "vdda": "v(vdda)", "b1": "v(xdut.xloops.xcore.b1)", "b2": "v(xdut.xloops.xcore.b2)",
+        "gate": "v(xdut.xloops.gate)", "temp_c": "v(tk)"} | {f"q{bit}": f"v(q{bit})" for bit in range(8)}
 
 
-def window_mean(time, values, window_us):
+def window(time, wave, window_us):
+    """Every vector's points inside a window of the run."""
     start, stop = (edge * 1e-6 for edge in window_us)
-    picked = [value for moment, value in zip(time, values) if start <= moment <= stop]
-    if len(picked) < 3:
+    picked = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(picked) < 3:
         raise spice.SimulationError(f"fewer than three points in {window_us} us")
-    return sum(picked) / len(picked)
+    return {name: values[picked] for name, values in wave.items()}
 
 
-def read_wave(path):
-    data = numpy.loadtxt(path, ndmin=2)
-    if data.shape[1] != len(WAVE_COLUMNS) + 1 or data.shape[0] < 100:
-        raise spice.SimulationError(f"{path}: {data.shape} is not a transient of {len(WAVE_COLUMNS)} vectors")
-    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(WAVE_COLUMNS)}
-
-
-def latched_code(time, wave, at_us, vddd):
-    index = numpy.searchsorted(time, at_us * 1e-6)
+def latched_code(points, vddd):
     code = 0
     for bit in range(8):
-        level = wave[f"q{bit}"][index] / vddd
-        if 0.1 < level < 0.9:
-            raise spice.SimulationError(f"TRIM[{bit}] at {level * vddd:.3f} V is no logic level at {at_us} us")
-        code |= int(level > 0.5) << bit
+        levels = points[f"q{bit}"] / vddd
+        high = levels > 0.5
+        if numpy.any((levels > 0.1) & (levels < 0.9)) or numpy.any(high != high[0]):
+            raise spice.SimulationError(f"TRIM[{bit}] is no steady logic level")
+        code |= int(high[0]) << bit
     return code
 
 
@@ -163,21 +159,37 @@ def main():
     env = spice.signoff_env()
     folder = Path(env["SIGNOFF_DIR"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+
+    # the model at this run's corner and sample, from its own block fixtures
+    parameters, _ = blocks.fit(env, folder)
+    fitted = model.Model(parameters)
+
     build_register(folder)
     spice.run(deck(env, CODE), folder, "load")
-    time, wave = read_wave(folder / "load_wave")
+    found = vectors.read_wrdata(folder / "load_wave.txt", list(WAVE.values()))
+    if "time" not in found:
+        raise spice.SimulationError("load_wave.txt has no time scale")
+    time = numpy.asarray(found["time"], dtype=float)
+    wave = {name: numpy.asarray(found[vector], dtype=float) for name, vector in WAVE.items()}
 
-    before = {name: window_mean(time, values, BEFORE_US) for name, values in wave.items()}
-    after = {name: window_mean(time, values, AFTER_US) for name, values in wave.items()}
-    code_before = latched_code(time, wave, BEFORE_US[1], vddd)
-    code_after = latched_code(time, wave, AFTER_US[1], vddd)
-    for label, point, code in (("before", before, code_before), ("after", after, code_after)):
-        pass  # measure.check_live(point["vref"], point["b1"], point["b2"], point["tk"], point["vdda"], point["gate"], code)
+    figures = {}
+    errors = []
+    for label, span in (("before", BEFORE_US), ("after", AFTER_US)):
+        points = window(time, wave, span)
+        code = latched_code(points, vddd)
+        check = live.check(points["vref"], points["b1"], points["b2"], points["temp_c"], points["vdda"],
+                           points["gate"], live.expected_vref(code))
+        print(f"{label}: code {code}, {check}")
+        vref = measure.window_average(time, wave["vref"], span[0] * 1e-6, span[1] * 1e-6)
+        predicted = fitted.vref(temp_c, code)
+        figures |= {f"code_{label}": f"{code}", f"vref_{label}_v": f"{vref:.6f}",
+                    f"model_{label}_v": f"{predicted:.6f}", f"err_{label}_mv": f"{(vref - predicted) * 1e3:.4f}"}
+        errors.append(abs(vref - predicted))
 
-    print(f"code_before = {code_before}")
-    print(f"code_after = {code_after}")
-    print(f"vref_before_v = {before['vref']:.6f}")
-    print(f"vref_after_v = {after['vref']:.6f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    print(f"err_mv = {max(errors) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import subprocess
@@ -7,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from storb import reference
 from storb.live import DeadPoint, check
 from storb.trim import EXIT_RAIL_MISS, choose_code, fit_constants, load_constants, load_table, parse_reading, predict
 
@@ -346,19 +346,12 @@ def test_fit_rejects(ideal, runs):
 
 # trim bench: live window after trim
 
-def bench_module():
-    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def live(vmin, vmax, rmin=0.95, rmax=1.05, margin=0.2):
     """The trim bench's live check on a sweep that spans vmin to vmax and rmin to rmax at 27 C."""
     dvbe = 8.617333e-5 * 300.15 * math.log(8)
     try:
         check(vref=[vmin, vmax], b1=[0.7, 0.7], b2=[0.7 + rmin * dvbe, 0.7 + rmax * dvbe], temp_c=27, vdda=3.3,
-              gate=0.3 + margin, expected_v=bench_module().TARGET_V)
+              gate=0.3 + margin, expected_v=reference.TARGET_V)
     except DeadPoint:
         return False
     return True

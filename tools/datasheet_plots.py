@@ -19,14 +19,18 @@ class PlotError(ValueError):
     pass
 
 
-def table(path, columns):
+def wrdata(path, names):
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
-    data = spice.read_table(path)
-    if data.shape[1] < columns:
-        raise PlotError(f"{path}: {data.shape[1]} columns, {columns} expected")
-    return data
+    return vectors.read_wrdata(path, names)
+
+
+def raw(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    return vectors.read_raw_plot(path, names)
 
 
 def figure(title, xlabel, ylabel):
@@ -49,13 +53,13 @@ def save(fig, folder, name, files):
 
 def vref_temperature(run, folder, files):
     fig, axis = figure("VREF after trim", "temperature (C)", "VREF (V)")
-    samples = sorted((run / "spec" / "trim").glob("tt_temp_27_sample_*/vref_temp"))
+    samples = sorted((run / "spec" / "trim").glob("tt_temp_27_sample_*/trim_sweep.txt"))
     for index, path in enumerate(samples):
-        data = table(path, 2)
-        axis.plot(data[:, 0], data[:, 1], color="0.7", lw=0.8, label="tt, mismatch" if index == 0 else None)
+        data = wrdata(path, ["v(tk)", "v(vref)"])
+        axis.plot(data["v(tk)"], data["v(vref)"], color="0.7", lw=0.8, label="tt, mismatch" if index == 0 else None)
     for corner in CORNERS:
-        data = table(run / "spec" / "trim" / f"{corner}_temp_27" / "vref_temp", 2)
-        axis.plot(data[:, 0], data[:, 1], color=COLOURS[corner], lw=1.5, label=corner)
+        data = wrdata(run / "spec" / "trim" / f"{corner}_temp_27" / "trim_sweep.txt", ["v(tk)", "v(vref)"])
+        axis.plot(data["v(tk)"], data["v(vref)"], color=COLOURS[corner], lw=1.5, label=corner)
     axis.legend(fontsize=8)
     return save(fig, folder, "datasheet_vref_temperature.png", files), len(samples)
 
@@ -63,8 +67,9 @@ def vref_temperature(run, folder, files):
 def psrr(core_run, folder, files):
     fig, axis = figure("PSRR, extracted core, code 128", "frequency (Hz)", "PSRR (dB)")
     for corner in CORNERS:
-        data = table(core_run / "spec" / "psrr" / corner / "psrr_code_128", 2)
-        axis.semilogx(data[:, 0], data[:, 1], color=COLOURS[corner], label=corner)
+        data = raw(core_run / "spec" / "psrr" / corner / "psrr_code_128.raw", ["frequency", "v(vref)"])
+        axis.semilogx(data["frequency"].real, -20 * np.log10(np.abs(data["v(vref)"])), color=COLOURS[corner],
+                      label=corner)
     axis.legend(fontsize=8)
     return save(fig, folder, "datasheet_psrr.png", files)
 
@@ -72,8 +77,8 @@ def psrr(core_run, folder, files):
 def noise(run, folder, files):
     fig, axis = figure("output noise density, code 128", "frequency (Hz)", "noise (nV/√Hz)")
     for corner in CORNERS:
-        data = table(run / "spec" / "noise" / corner / "noise_density", 2)
-        axis.loglog(data[:, 0], data[:, 1] * 1e9, color=COLOURS[corner], label=corner)
+        data = wrdata(run / "spec" / "noise" / corner / "noise_density.txt", ["frequency", "onoise_spectrum"])
+        axis.loglog(data["frequency"], data["onoise_spectrum"] * 1e9, color=COLOURS[corner], label=corner)
     axis.legend(fontsize=8)
     return save(fig, folder, "datasheet_noise.png", files)
 
@@ -81,9 +86,9 @@ def noise(run, folder, files):
 def startup(run, folder, files):
     fig, axis = figure("start-up, 10 µs VDDA ramp, code 128", "time (µs)", "voltage (V)")
     for corner in CORNERS:
-        data = table(run / "spec" / "startup" / corner / "startup_run_2", 3)
-        axis.plot(data[:, 0] * 1e6, data[:, 1], color=COLOURS[corner], label=f"VREF, {corner}")
-        axis.plot(data[:, 0] * 1e6, data[:, 2], color=COLOURS[corner], lw=0.6, ls="--")
+        data = wrdata(run / "spec" / "startup" / corner / "startup_run_2.txt", ["time", "v(vref)", "v(vdda)"])
+        axis.plot(data["time"] * 1e6, data["v(vref)"], color=COLOURS[corner], label=f"VREF, {corner}")
+        axis.plot(data["time"] * 1e6, data["v(vdda)"], color=COLOURS[corner], lw=0.6, ls="--")
     axis.legend(fontsize=8)
     return save(fig, folder, "datasheet_startup.png", files)
 
