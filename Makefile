@@ -10,7 +10,7 @@ SIGNOFF_CORNERS := tt,ss_cold,ff_hot
 CROSSINGS := ss_hot,ss_cold_3v6,ff_cold,ff_hot_3v0,ss_cold_rlow,ff_hot_rhigh,sf_cold,fs_hot
 GDS := build/gds/storb_core.gds
 
-.PHONY: all deps sizing sim sim-pex corners layout layout-png pex trim trim-table test offset-budget mc logic flow logic-gates model model-yield
+.PHONY: all deps sizing sim sim-pex corners layout layout-png pex trim trim-table test offset-budget mc logic flow logic-gates model model-yield datasheet
 
 all: sim
 
@@ -114,3 +114,7 @@ model-yield: $(MODEL_PARAMETERS)
 		--out build/model/yield_$(CORNER).csv > build/model/yield_$(CORNER).txt
 	@head -n 3 build/model/yield_$(CORNER).txt
 	@echo "every miss is listed in build/model/yield_$(CORNER).txt"
+
+# doc/datasheet.md and its plots from the last signoff run of both configurations
+datasheet:
+	$(PYTHON) tools/datasheet.py

@@ -174,7 +174,7 @@ def main():
     wave = {name: numpy.asarray(found[vector], dtype=float) for name, vector in WAVE.items()}
 
     figures = {}
-    errors = []
+    errors = {}
     for label, span in (("before", BEFORE_US), ("after", AFTER_US)):
         points = window(time, wave, span)
         code = latched_code(points, vddd)
@@ -185,11 +185,12 @@ def main():
         predicted = fitted.vref(temp_c, code)
         figures |= {f"code_{label}": f"{code}", f"vref_{label}_v": f"{vref:.6f}",
                     f"model_{label}_v": f"{predicted:.6f}", f"err_{label}_mv": f"{(vref - predicted) * 1e3:.4f}"}
-        errors.append(abs(vref - predicted))
+        errors[label] = vref - predicted
 
     for name, value in figures.items():
         print(f"{name} = {value}")
-    print(f"err_mv = {max(errors) * 1e3:.4f}")
+    _, worst = measure.largest_difference(errors, dict.fromkeys(errors, 0.0))
+    print(f"err_mv = {abs(worst) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -22,17 +22,13 @@ def main():
         print(f"{label}: {found}")
     reading, code = transistors.reading_v, transistors.result.code
     temps, volts = transistors.temps_c, transistors.volts
-    if sorted(temps) != sorted(part.temps):
-        raise spice.SimulationError("model and transistors are on different temperature points")
-    ours = dict(zip(part.temps, part.volts))
-    errors = [ours[temp] - volt for temp, volt in zip(temps, volts)]
-    worst = max(errors, key=abs)
+    err_at_c, worst = measure.largest_difference(dict(zip(part.temps, part.volts)), dict(zip(temps, volts)))
 
     point = fitted.solve(model.TRIM_C, trim.MEAS_CODE)
     r1 = fitted.resistor("r1", model.TRIM_C)
     print(f"err_mv = {abs(worst) * 1e3:.4f}")
     print(f"err_signed_mv = {worst * 1e3:.4f}")
-    print(f"err_at_c = {temps[errors.index(worst)]:.0f}")
+    print(f"err_at_c = {err_at_c:.0f}")
     print(f"box_ppm = {part.box_ppm:.4f}")
     print(f"box_transistors_ppm = {measure.box_tc_ppm(temps, volts):.4f}")
     print(f"vref_meas_model_v = {part.reading:.6f}")

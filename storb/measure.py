@@ -99,6 +99,20 @@ def spread(values):
     return high - low
 
 
+def largest_difference(ours, theirs):
+    """Signed difference ours - theirs of largest size over the points both curves share, and its
+    point; two curves on different points are an error, never a partial comparison."""
+    for name, curve in (("first curve", ours), ("second curve", theirs)):
+        if not isinstance(curve, Mapping) or not curve:
+            raise ValueError(f"{name} has no points")
+    if set(ours) != set(theirs):
+        raise ValueError(f"curves on different points: {sorted(set(ours) ^ set(theirs))}")
+    differences = {point: ours[point] - theirs[point] for point in ours}
+    worst_high = worst(differences, "max")
+    worst_low = worst(differences, "min")
+    return worst_high if abs(worst_high[1]) >= abs(worst_low[1]) else worst_low
+
+
 def _series(time, values):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from storb.measure import (box_tc_ppm, from_start, loop_margins, psrr_db, saturation_margin, settling_time, spread,
+from storb.measure import (box_tc_ppm, from_start, largest_difference, loop_margins, psrr_db, saturation_margin, settling_time, spread,
                            tian_loop_gain, window_average, worst, zero_tc)
 from storb.vectors import read_wrdata
 
@@ -417,3 +417,29 @@ def test_saturation_margin_rejects_bad_input():
         saturation_margin([0.5, 0.6], [0.1])
     with pytest.raises(ValueError):
         saturation_margin([0.5, math.nan], [0.1, 0.1])
+
+
+# largest difference of two curves
+
+@pytest.mark.parametrize("ours, theirs, expected", [
+    ({-40: 1.2010, 27: 1.2000, 125: 1.1990}, {-40: 1.2000, 27: 1.2000, 125: 1.2000}, (-40, 1.0e-3)),
+    ({-40: 1.1990, 27: 1.2000, 125: 1.2010}, {-40: 1.2000, 27: 1.2000, 125: 1.2000}, (125, 1.0e-3)),
+    ({-40: 1.2002, 27: 1.2000, 125: 1.1985}, {-40: 1.2000, 27: 1.2000, 125: 1.2000}, (125, -1.5e-3)),
+    ({-40: 1.1985, 27: 1.2000, 125: 1.2002}, {-40: 1.2000, 27: 1.2000, 125: 1.2000}, (-40, -1.5e-3)),
+])
+def test_largest_difference_keeps_sign_and_point(ours, theirs, expected):
+    point, difference = largest_difference(ours, theirs)
+    assert point == expected[0]
+    assert difference == pytest.approx(expected[1], abs=1e-12)
+
+
+@pytest.mark.parametrize("ours, theirs", [
+    ({}, {27: 1.2}),
+    ({27: 1.2}, {}),
+    ({27: 1.2, 125: 1.19}, {27: 1.2}),
+    ({27: 1.2}, {27: float("nan")}),
+    ([1.2], [1.2]),
+])
+def test_largest_difference_rejects(ours, theirs):
+    with pytest.raises(ValueError):
+        largest_difference(ours, theirs)

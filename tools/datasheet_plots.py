@@ -119,5 +119,5 @@ def draw(run, core_run, folder):
         f"![VREF against code]({vref_code(run, folder, files)})\n\nVREF at 27 C against the code, from the model "
         "fitted at each corner (`model` bench).",
     ])
-    return {"curves": curves, "trim": "", "register": "", "files": files}
+    return {"curves": curves, "files": files}
 
