@@ -1,7 +1,7 @@
 STORB design review
 ===================
 
-The plan was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review found R1 to R8, the second C1 to C4. The first cut was then reviewed as netlists, benches and waveforms, at crossings of the corners and over mismatch seeds that CI does not use, which found D1 to D11. D10 and D11 (figures through tested code, one runner and kit loader) are not taken up yet and stay listed. The table keeps each failing case with its severity, the fix or the reason for none, the run that covers it and its result so far. The results of R1 to C4 are the first cut's, on schematics with junction areas and estimated wire loads. The results of D1 to D9 come from the runs of 2026-12-25, with ``storb_core`` extracted from its layout. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C). Runs named ``signoff run`` are ``signoff run signoff/storb.toml``; runs named ``signoff sim`` are single benches at the corners given.
+The plan was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review found R1 to R8, the second C1 to C4. The first cut was then reviewed as netlists, benches and waveforms, at crossings of the corners and over mismatch seeds that CI does not use, which found D1 to D11. The table keeps each failing case with its severity, the fix or the reason for none, the run that covers it and its result so far. The results of R1 to C4 are the first cut's, on schematics with junction areas and estimated wire loads. The results of D1 to D11 come from the runs of 2026-12-25, with ``storb_core`` extracted from its layout. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C). Runs named ``signoff run`` are ``signoff run signoff/storb.toml``; runs named ``signoff sim`` are single benches at the corners given.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +100,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
    * - D3
      - NaN and negative thermal noise of fully-on driver NMOS made the noise total read low, and the breakdown missed Q1's base-current flicker noise.
      - hides the noise figure
-     - ``noise`` sums only finite, non-negative per-device contributions at 1 kHz and prints how many it left out (``tools/noise_sum.py``, with tests). The README names the contributors.
+     - ``noise`` sums only finite, non-negative per-device contributions at 1 kHz and prints how many it left out (``storb/noise.py``, with tests). The README names the contributors.
      - ``noise`` at every corner (``signoff run``)
      - Fixed. 1363, 1353 and 1364 nV/√Hz, equal to ngspice's own total; eight NaN driver terms left out. Largest source Q1 (500 nV/√Hz a unit). The stretch row stays unmet.
    * - D4
@@ -139,5 +139,17 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - Live window on 1.200 V after trim. The intercept V0 and Rs are fitted over forced offsets spanning readings of 1.12 to 1.28 V, because an offset moves the string current and VB1 with it. A rail code missing by more than half a step prints ``rail_miss = 1`` and exits 3. ``make trim`` hands the reading over in the environment.
      - ``tests/test_trim.py``; ``trim`` (``signoff run``); forced offsets at tt and ss_cold (a scratch script)
      - Fixed. Worst error at the range edges +0.34 mV (tt) and -1.05 mV (ss_cold), from +1.71 and +1.84 mV.
+   * - D10
+     - Most figures that gate sign-off (the worst over codes, Tian's loop gain, the margins, the 1% settling search, the live window, the noise index check) were computed in ngspice's control language, which no test reaches, while the tested ``psrr_db`` and ``worst`` were called by no bench.
+     - a wrong figure would pass every test
+     - The decks keep the simulation and write their vectors. ``python3 -m storb.post BENCH`` computes every figure with functions of ``storb/`` (``measure``, ``live``, ``vectors``, ``noise``). The live check is written once (``storb/live.py``) and used by every post, the trim, model and load benches.
+     - Known-answer tests: one-, two- and three-pole loops with known margins, Tian's formula against small networks solved with numpy, steps with known 1% times, a transfer with a known PSRR, every worst with unequal values in both orders, and a missing, empty or garbled file for every reader. ``signoff sim`` of every bench at tt, ss_cold and ff_hot before and after the change.
+     - Fixed. Every figure equals the control language's within 1.1e-4 relative. The only differences are two start-up currents, which are now averaged with interpolated window edges.
+   * - D11
+     - Three ngspice runners, three ways of loading the kit and four parsers of ngspice output, and ``stab.sp`` copied the top level by hand, so a change to ``cells/storb.spice`` never reached it.
+     - a bench could judge a circuit other than the product
+     - One runner and kit loader (``storb/spice.py``) and one reader each for wrdata and ASCII raw files (``storb/vectors.py``). ``storb`` wraps ``storb_loops``, whose follower source and drain are ports, and ``stab.sp`` instantiates ``storb_loops`` with its probes between them. The supplies and code sources of every bench are in ``benches/supplies.spice``. The trimmed whole reference (``storb/reference.py``) and the model's block fixtures (``storb/blocks.py``) are shared by the trim, model and load benches.
+     - ``make trim-table`` and ``make sizing`` against their committed and earlier outputs; ``signoff sim ... stab`` at tt before and after
+     - Fixed. The ladder table, the trim constants and the sizing tables are unchanged, and ``stab`` gives the hand-wired bench's figures to the last digit.
 
 R5, core forced off. The follower gate was tied to VSS in a copy of the top level and of the ``stab`` wiring, and ``line``, ``psrr``, ``stab``, ``noise``, ``core``, ``trim`` and ``startup`` were run at tt. VREF sat at 30 µV to 0.1 V. ``line``, ``psrr``, ``stab``, ``noise``, ``core`` and ``startup`` logged that the operating point was not live and printed no figures, although the dead circuit gave 67.5 to 73.6 dB of PSRR at 10 Hz, which would have passed the 54 dB row. ``trim`` stopped with "reading taken from a dead operating point". Every row of the configuration was reported as not measured.

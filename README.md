@@ -99,7 +99,7 @@ The figures below come from the `signoff run signoff/storb.toml` of `.ci/run` on
 
 `signoff run signoff/storb_core.toml` holds the drawn core alone: zero DRC errors in KLayout's and Magic's decks, an LVS match, and PSRR at 100 kHz with the extracted core at every corner.
 
-Noise at 1 kHz is the root of the sum of the physical per-device contributions of a one-point `.noise` at 1 kHz (`tools/noise_sum.py`). The eight channel-noise terms of the fully-on driver NMOS in `storb_trim_bit` are NaN in the kit's models and are left out and counted (`vn_1k_left_out`); they do not reach VREF, and the sum equals ngspice's own total. At tt (the run above) the largest sources are Q1's four units at 500 nV/√Hz each, base-current flicker noise (the kit's AF is 1.3) turned into a voltage by RB and the string, then each load device of the first stage at 309 nV/√Hz. The stretch row needs several times the bias current and is printed, not chased.
+Noise at 1 kHz is the root of the sum of the physical per-device contributions of a one-point `.noise` at 1 kHz (`storb/noise.py`, run by the noise bench's post script). The eight channel-noise terms of the fully-on driver NMOS in `storb_trim_bit` are NaN in the kit's models and are left out and counted (`vn_1k_left_out`); they do not reach VREF, and the sum equals ngspice's own total. At tt (the run above) the largest sources are Q1's four units at 500 nV/√Hz each, base-current flicker noise (the kit's AF is 1.3) turned into a voltage by RB and the string, then each load device of the first stage at 309 nV/√Hz. The stretch row needs several times the bias current and is printed, not chased.
 
 Everything not met or not built yet is listed, with its best figure and reason, in `signoff/pending`.
 
