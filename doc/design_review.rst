@@ -108,7 +108,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - costs margin on startup_time
      - New start-up: the release compares the mirror's sense current after the gf filter with a reference of 1.08 times the injection's share and is held while VREF is low; the leaker's gate is pulled to VDDA once released. ``startup`` runs codes 0, 128 and 255, VDDD late and a code step, each checked live and at its final VREF.
      - ``startup`` at every corner (``signoff run``); a dropout of VDDA to 0 V for 3 µs at full supply (``signoff sim`` at the three corners, a scratch bench)
-     - Met at the sign-off corners: 12.1, 16.2 and 7.5 µs. Leaker below 1e-4 nA, the hold's pull-up 3, 0.01 and 45 nA. The core restarted after the dropout at every corner. At the sf_cold crossing 20.6 µs (listed).
+     - Met at the sign-off corners: 12.1, 16.2 and 7.5 µs. Leaker below 1e-4 nA, the hold's pull-up 3, 0.01 and 45 nA. The core restarted after the dropout at every corner. At the sf_cold crossing 20.6 µs, listed after three attempts (best 11.8 µs with a tail pull-up that broke the VDDD-late run at ss_cold).
    * - D5
      - A code step from 128 to 127 dipped VREF by 211 mV (tt) and swung it by +239/-366 mV (ff_hot).
      - could restart the core at power-up
@@ -118,9 +118,9 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
    * - D6
      - Closed switches' on-resistance follows VDDA through the driver supply: PSRR at 10 Hz 80.4 dB at code 128 against 96.1 dB at code 255.
      - blocks trim_psrr_agreement
-     - Two attempts recorded. The switch share is about 80 µV/V at tt; a driver supply set by a copy of the string current cut it to 9 µV/V but put an n-well at VDDA in the trim cell and was not kept. With an ideal driver supply the spread stays 3.1 dB at tt and 17.8 dB at ss_cold (first cut) from Q2's base current following VDDA, so the row also needs the core and mirror.
+     - Three attempts recorded. The switch share is about 80 µV/V at tt; a driver supply set by a copy of the string current cut it to 9 µV/V but put an n-well at VDDA in the trim cell and was not kept. With an ideal driver supply the spread stays 3.1 dB at tt and 17.8 dB at ss_cold (first cut) from Q2's base current following VDDA. Native switch NMOS gave 5.6 and 3.1 dB but a code-step dip of 88 mV at ff_hot, and were not kept. The base-current share (about 0.6 nA/V at ss_cold through the ladder) leaves at least 2.7 dB at ss_cold whatever the ladder does, so the row needs the core and mirror.
      - ``psrr`` at codes 0, 128, 255 (``signoff run``, row trim_psrr_agreement)
-     - Open, listed. 7.4 dB at tt and 3.2 dB at ss_cold against 2 dB.
+     - Open, listed with its best figure. 7.4 dB at tt and 3.2 dB at ss_cold against 2 dB; 5.6 and 3.1 dB with native switches.
    * - D7
      - tail_headroom (100 mV) was below the tail's own VDSsat, and the mirror's main devices sat 50 mV above VDSsat at ss_cold unwatched.
      - could hide a starved tail or mirror

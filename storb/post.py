@@ -277,9 +277,13 @@ BENCHES = {"startup": startup, "line": line, "psrr": psrr, "stab": stab, "noise"
 
 
 def report(name, compute):
-    """Print the figures of compute(run folder), or the reason there are none and a failing status."""
+    """Print the figures of compute(run folder). A dead circuit prints why and no figures, so its rows
+    are not measured and fail; a run whose vectors can't be read also gives a failing status."""
     try:
         figures = compute(run_folder())
+    except live.DeadPoint as error:
+        print(f"{name}: {error}; no figures")
+        return 0
     except (ValueError, OSError) as error:
         print(f"{name}: {error}; no figures", file=sys.stderr)
         return 1

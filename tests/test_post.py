@@ -45,7 +45,7 @@ def wrdata_text(vectors):
     return "\n".join(lines) + "\n"
 
 
-def run_post(folder, bench, monkeypatch, capsys):
+def run_post(folder, bench, monkeypatch, capsys, stream="err"):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     status = post.main([bench])
     out, err = capsys.readouterr()
@@ -54,7 +54,7 @@ def run_post(folder, bench, monkeypatch, capsys):
         name, equals, value = line.partition(" = ")
         if equals:
             figures[name] = float(value)
-    return status, figures, err
+    return status, figures, out if stream == "out" else err
 
 
 # supply rejection: a one-pole transfer from the supply, a different low-frequency rejection at each code
@@ -86,9 +86,9 @@ def test_psrr_known_answer(tmp_path, monkeypatch, capsys):
 
 
 def test_psrr_dead_code_prints_no_figures(tmp_path, monkeypatch, capsys):
-    status, figures, err = run_post(psrr_folder(tmp_path, dead_code=127), "psrr", monkeypatch, capsys)
-    assert status == 1 and not figures
-    assert "code 127: operating point not live" in err
+    status, figures, out = run_post(psrr_folder(tmp_path, dead_code=127), "psrr", monkeypatch, capsys, stream="out")
+    assert status == 0 and not figures
+    assert "code 127: operating point not live" in out
 
 
 @pytest.mark.parametrize("fault", ["missing", "empty", "garbled"])
@@ -141,9 +141,10 @@ def test_startup_known_answer(tmp_path, monkeypatch, capsys):
 
 
 def test_startup_final_vref_off_the_operating_point_fails(tmp_path, monkeypatch, capsys):
-    status, figures, err = run_post(startup_folder(tmp_path, vop_error=0.002), "startup", monkeypatch, capsys)
-    assert status == 1 and not figures
-    assert "operating point" in err
+    status, figures, out = run_post(startup_folder(tmp_path, vop_error=0.002), "startup", monkeypatch, capsys,
+                                    stream="out")
+    assert status == 0 and not figures
+    assert "operating point" in out
 
 
 @pytest.mark.parametrize("fault", ["missing", "empty", "garbled"])

@@ -39,7 +39,7 @@ ROWS = (
     ("phase margin, global loop", "storb", "pm_global", 1, 1),
     ("supply current", "storb", "supply_current", 1, 1),
     ("noise density at 1 kHz", "storb", "noise_1khz", 1, 0),
-    ("model against transistors, trimmed VREF", "storb", "model_agreement", 1, 2),
+    ("model against transistors, trimmed VREF, -40 to 125 C", "storb", "model_agreement", 1, 2),
     ("whole circuit with the register, VREF against the model", "storb", "load_model_agreement", 1, 2),
 )
 
@@ -52,6 +52,10 @@ REGISTER_ROWS = (
     ("worst slack, slow corner, 5% derate", "flow_slack_slow", 3),
     ("worst slack, fast corner, 5% derate", "flow_slack_fast", 3),
 )
+
+
+# rows whose figure compares the model with the transistors
+MODEL_ROWS = ("model_agreement", "load_model_agreement")
 
 
 class DatasheetError(ValueError):
@@ -111,8 +115,7 @@ def spread(entries):
     return min(values), sum(typical) / len(typical), max(values)
 
 
-def source(config, entries, run):
-    netlist = {netlist for *_, netlist in entries}
+def source(config, row, entries, run):
     corners = sorted({corner_of(where) for where, *_ in entries}, key=lambda name: CORNERS.index(name)
                      if name in CORNERS else len(CORNERS))
     samples = len(entries) > len(corners)
@@ -121,8 +124,8 @@ def source(config, entries, run):
         words.append("extracted core alone")
     else:
         words.append("extracted core, other blocks schematic")
-    if "model" in netlist:
-        words.append("model")
+    if row in MODEL_ROWS:
+        words.append("model fitted at each corner against it")
     words.append(", ".join(corners) + (f", {len(entries)} runs with mismatch" if samples else ""))
     return ", ".join(words)
 
@@ -139,7 +142,7 @@ def characteristics(values, limit_words, run):
         unit = entries[0][2]
         cells = [f"{value:.{digits}f}" for value in (low, typical, high)]
         lines.append(f"| {label} | {limit_words.get(row, '')} | {' | '.join(cells)} | {unit} | "
-                     f"{source(config, entries, run)} |")
+                     f"{source(config, row, entries, run)} |")
     return "\n".join(lines), missing
 
 

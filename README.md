@@ -38,7 +38,9 @@ VREF ≈ β·VBE3 + K·ΔVBE, where β = R3/(R3 + R4) ≈ 0.974 and K = 1 + (R2 
 | `storb_startup` | leaker, injection into the mirror input, release when the sensed current exceeds the injection's own share, and a hold on the release node while VREF is low |
 | `storb_trim` | binary ladder of res_high_po_2p85 units (625 Ω, 0.625 mV a step) at the VREF end, each segment shorted by a transmission gate with its PMOS well on VREF, the wells' junction capacitance, and the RC filter that supplies the drivers |
 | `storb_trim_bit` | VDDD to filtered-VDDA level shifter and switch drivers of one bit, whose chains of series devices give 2 µs gate edges that open a switch before the others close |
-| `storb` | top level, which wires the blocks and carries the estimated wire loads and the pair's well capacitance |
+| `storb` | top level: `storb_loops` with the follower's source on VREF and its drain on the mirror input, which closes both loops |
+| `storb_loops` | the blocks wired with both loops open at the follower, the estimated wire loads and the pair's well capacitance; the stability bench breaks the loops there |
+| `storb_trim_reg` | serial trim register, SystemVerilog on sky130hd in the VDDD domain (`rtl/storb_trim_reg.sv`) |
 
 The start-up holds no current once the core runs. At power-up its node k is low, so the leaker feeds the injection into the mirror input. The mirror's quarter-size sense output, taken after the gf filter, charges k against a reference of 1.08 times a quarter of the injection, so k rises only once the follower adds its own current. Until VREF is up, an NMOS on VREF keeps k low, because a core stalled at a low VREF can already carry some string current. Once k reaches VDDA the leaker has no gate drive (`leak_na`, below 1e-4 nA at every corner). After a collapse VREF and the follower gate fall, the hold pulls k low and the start-up runs again.
 
@@ -54,6 +56,26 @@ The trim register `storb_trim_reg` (`rtl/storb_trim_reg.sv`, SystemVerilog on sk
 
 A tester sends eight CLK pulses with the code on SDI, stops CLK or keeps it running, and pulses LATCH. Both LATCH edges must stay at least 10 ns from a rising CLK edge, and RST_N is released with CLK and LATCH stopped. CLK reaches the shift register through a clock gate that opens only while CLK is low, so LATCH may rise or fall in either phase of CLK without cutting a pulse short or adding an edge.
 
+The register has 17 flip-flops and one clock gate (`sky130_fd_sc_hd__dlclkp_1`). Its Icarus testbench (`benches/logic.py`) runs two registers chained through SDO against a behavioural reference model at 10 MHz. It loads all 256 codes, pulses CLK while LATCH is high (also with LATCH falling while CLK is high), resets with no clock edge, with CLK high, with LATCH high and in the middle of a code, and fails any check on an unknown or floating output. `make logic-gates` runs the same testbench on the routed netlist with the kit's functional cell models. `flow/flow.py` takes the register through the stock OpenROAD flow on sky130hd with slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 5% derate on both, and times the routed design with one corner loaded at a time.
+
+| figure | limit | value | bench |
+|---|---|---|---|
+| testbench failures | 0 | 0 | logic |
+| testbench checks | ≥ 256 | 14462 | logic |
+| routing violations | 0 | 0 | flow |
+| worst slack, slow corner | ≥ 0 ns | 1.597 ns (hold; setup 9.335 ns) | flow |
+| worst slack, fast corner | ≥ 0 ns | 0.473 ns (hold; setup 9.793 ns) | flow |
+
+In the whole circuit the register runs through d_cosim as a Verilator model of its RTL, between ADC and DAC bridges at VDDD levels and through 1 kΩ into the trim pins (`benches/load.py`). The tester resets it, VDDA ramps up, eight bits of code 180 are shifted in at 1 MHz and LATCH is pulsed 86 µs after power-up. VREF is read before and 45 µs after, and each reading is compared with the model fitted at the same corner for the code that the pins hold.
+
+| corner | code after reset | VREF | model | code loaded | VREF | model |
+|---|---|---|---|---|---|---|
+| tt | 128 | 1.19397 V | 1.19395 V | 180 | 1.22546 V | 1.22546 V |
+| ss_cold | 128 | 1.19068 V | 1.19051 V | 180 | 1.21514 V | 1.21519 V |
+| ff_hot | 128 | 1.18681 V | 1.18655 V | 180 | 1.22822 V | 1.22795 V |
+
+The largest difference is 0.27 mV at ff_hot (row load_model_agreement, at most 1.5 mV, the model's own limit).
+
 ## Ports
 
 | port | direction | level | function |
@@ -63,10 +85,12 @@ A tester sends eight CLK pulses with the code on SDI, stops CLK or keeps it runn
 | VSS | ground | 0 V | ground and substrate |
 | VREF | output | 1.200 V | reference, 2 pF load |
 | TRIM[7:0] | input | VDDD logic | trim code, 128 nominal, VREF rises with the code |
+| CLK, RST_N, SDI, LATCH | input | VDDD logic | serial load of the trim register, which drives TRIM[7:0] |
+| SDO | output | VDDD logic | serial data out of the trim register, for a chain |
 
 ## Results
 
-The figures below come from the `signoff run signoff/storb.toml` of `.ci/run` on a clean clone on 2026-12-25. `storb_core` is simulated as extracted from its layout, the other blocks from their netlists with junction areas and estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high resistors and capacitors) and ff_hot (ff, 3.6 V, 125 C, low resistors and capacitors). Line, PSRR and stability figures are the worst over codes 0, 127, 128 and 255, start-up figures the worst over codes 0, 128 and 255.
+The figures below come from the `signoff run signoff/storb.toml` of `.ci/run` on a clean clone on 2026-12-25. `storb_core` is simulated as extracted from its layout, the other blocks from their netlists with junction areas and estimated wire loads. Corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high resistors and capacitors) and ff_hot (ff, 3.6 V, 125 C, low resistors and capacitors). Line, PSRR and stability figures are the worst over codes 0, 127, 128 and 255, start-up figures the worst over codes 0, 128 and 255. Each deck only simulates and writes its vectors; `python3 -m storb.post BENCH` computes every figure from them with the tested functions of `storb/`, and prints none when the operating point is not live (VREF within 80 mV of its code's value, ΔVBE across R1 within 0.5 to 1.5 of kT/q·ln 8, the second stage off both rails).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -96,10 +120,24 @@ The figures below come from the `signoff run signoff/storb.toml` of `.ci/run` on
 | core box at 1.200 V | ≤ 5 mV | 4.64 mV (V0 = 1.2016 V) | | | core |
 | noise at 1 kHz (stretch) | ≤ 200 nV/√Hz | 1363 nV/√Hz (not met) | 1353 | 1364 | noise |
 | box TC at typical (stretch) | ≤ 25 ppm/C | 23.5 | | | trim |
+| model against transistors, trimmed VREF | ≤ 1.5 mV | 0.31 mV | 0.36 mV | 0.27 mV | model |
+| code after reset, then after loading 180, through the register | 128, 180 | 128, 180 | 128, 180 | 128, 180 | load |
+| VREF against the model, before and after the load | ≤ 1.5 mV | 0.02 mV | 0.17 mV | 0.27 mV | load |
 
 `signoff run signoff/storb_core.toml` holds the drawn core alone: zero DRC errors in KLayout's and Magic's decks, an LVS match, and PSRR at 100 kHz with the extracted core at every corner.
 
 Noise at 1 kHz is the root of the sum of the physical per-device contributions of a one-point `.noise` at 1 kHz (`storb/noise.py`, run by the noise bench's post script). The eight channel-noise terms of the fully-on driver NMOS in `storb_trim_bit` are NaN in the kit's models and are left out and counted (`vn_1k_left_out`); they do not reach VREF, and the sum equals ngspice's own total. At tt (the run above) the largest sources are Q1's four units at 500 nV/√Hz each, base-current flicker noise (the kit's AF is 1.3) turned into a voltage by RB and the string, then each load device of the first stage at 309 nV/√Hz. The stretch row needs several times the bias current and is printed, not chased.
+
+Four planted faults (`tests/faults/`) are patches that `signoff run` applies to a copy of the project. Each must turn a row that holds into a miss at every corner where the row runs:
+
+| fault | slip | row that catches it |
+|---|---|---|
+| `startup_injection_open` | the start-up's injection device left unconnected | startup_time |
+| `ladder_segment_slip` | ladder segment 3 drawn as the sixteen-unit segment | vref_trimmed |
+| `trim_reg_plain_clock_gate` | the register's CLK gated by a plain AND with LATCH | logic_bench |
+| `pair_pattern_slip` | the input pair's common-centroid pattern slipped in the layout | LVS of `signoff/storb_core.toml` |
+
+The ladder slip moves the model's figures (its trimmed VREF to 1.2048 V and its box to 30.1 ppm/C at tt), while the model still agrees with the transistors, because both see the same ladder. The trim procedure uses the committed table, so the trimmed VREF misses by 4.9 mV.
 
 Everything not met or not built yet is listed, with its best figure and reason, in `signoff/pending`.
 
@@ -121,6 +159,41 @@ prints. The procedure predicts VREF at every code as V0 + (VREF_MEAS - V0)·(Rs 
 | `rail_miss` | 1 when the code is 0 or 255 and still misses by more than half a step; the command then also writes RAIL MISS and exits with status 3 |
 
 A missing, garbled or out-of-range reading stops the procedure with a message and status 1, and a reading beyond one step past a rail is refused. `make trim` hands the reading to the procedure through the environment, so nothing in it is evaluated by the shell.
+
+## Model
+
+`storb/model.py` predicts VREF at every code and temperature from terms fitted to block simulations at one corner and mismatch sample:
+
+```
+I_R1  = (ΔVBE + IB1·RB - Vos) / R1,   ΔVBE = VEB1(g1·I) - VEB2(g2·I)
+I     = I_R1 - IB2
+V(B1) = β·(VEB3(I3) + R4·(I_R1 + IB1)),   β = R3/(R3 + R4),   I3 = (V(B1) - VEB3)/R4
+VREF  = V(B1) + I_R1·R1 + I·(R2 + R_ladder(code, T))
+```
+
+Each junction follows VEB = EG(1 - u) + VEB0·u - η·VT·ln u + (n + n1·x)·VT·ln(I/1 µA) + c·x², with u = T/T0 and x = T - T0. Base currents come from a β fitted in temperature and current, less the base-collector leakage of Q1 and Q2. R1 to R4, the bodies and heads of the resistor bars, and every closed and open stage of the ladder are fitted over temperature. The global loop enters through the mirror's gains g1, g2 into the emitters, and the local loop through the amplifier's offset Vos(T) and its slope against VREF.
+
+The fixtures (`storb/blocks.py`, `benches/model_string.sp`, `benches/model_loop.sp`) list the six blocks in the same order as `storb_loops`, so each block keeps the mismatch draw that it has in the whole reference. The string fixture forces the string current at three levels with the emitters off and on, and reads the ladder at codes 0 and 255 and two bar lengths. The loop fixture holds the amplifier, follower, mirror and start-up at the string's current, with a servo on the emitters that places the follower's source at 1.20 and 1.25 V.
+
+The `model` bench fits the model, trims it with the product procedure from its own reading, trims the whole reference the same way, and compares the two curves from -40 to 125 C (`storb/reference.py`). Every term is needed for the 1.5 mV row: removed one at a time at tt (model bench, a scratch copy of the model), the error grows from 0.31 mV to 7.6 mV without the resistors' temperature coefficients, 5.8 mV with the offset held at its 27 C value, 5.7 mV without the ladder's temperature coefficient, 4.6 mV with equal base currents, 1.85 mV without the leakage (4 nA on Q2 at 125 C) and 1.05 mV without the junctions' curvature terms.
+
+| corner | model against transistors | trimmed box, model | trimmed box, transistors | code, both |
+|---|---|---|---|---|
+| tt | 0.31 mV | 23.2 ppm/C | 23.5 ppm/C | 138 |
+| ss_cold | 0.36 mV | 27.3 ppm/C | 27.4 ppm/C | 137 |
+| ff_hot | 0.27 mV | 25.0 ppm/C | 23.9 ppm/C | 139 |
+
+The worst difference is at 125 C at every corner. Three mismatch seeds outside CI's (`signoff sim signoff/storb.toml model --corner tt --samples 3 --seed 99`) gave 0.30 to 0.34 mV.
+
+`make model CORNER=tt` writes the 256-code map from -40 to 125 C (`build/model/map_tt.csv`) and a summary. `make model-yield` trims the model over 4000 offsets (seed 4711) that span readings of 1.12 to 1.28 V and lists every reading that misses 1.200 V ± 3 mV or a 50 ppm/C box.
+
+| corner | readings that meet both | box misses | beyond code 255 | VREF misses |
+|---|---|---|---|---|
+| tt | 1.1791 to 1.2110 V | 2956 | 277 | 0 |
+| ss_cold | 1.1826 to 1.2148 V | 2940 | 277 | 0 |
+| ff_hot | 1.1763 to 1.2072 V | 2976 | 277 | 0 |
+
+Every trimmable reading lands within 1.1987 to 1.2011 V. Outside a window of about 32 mV around the unoffset reading the box exceeds 50 ppm/C, because an input offset leaves a slope after a one-point trim, and readings below about 1.131 V lie beyond code 255. The 40-seed mismatch run (Mismatch, below) stays inside that window.
 
 ## Layout
 
@@ -192,7 +265,10 @@ A fresh machine needs the tools below, all found on `PATH` or under `PDK_ROOT`, 
 | SKY130 (`sky130A` under `PDK_ROOT`) | device models, the PNP's layout and Magic's technology |
 | Magic 8.3 | the device generators of the layout |
 | KLayout | the layout picture |
-| Python 3.11 with pytest and gdstk (`requirements.txt`) | trim procedure, measurement code, layout script and their tests |
+| Icarus Verilog 12 | the trim register's testbench |
+| Verilator and ngspice's `vlnggen` | the register's model for d_cosim in the load bench |
+| OpenROAD flow scripts (`FLOW_HOME`), with Yosys and OpenROAD | the register's flow on sky130hd |
+| Python 3.11 with pytest, gdstk, numpy and matplotlib (`requirements.txt`) | trim procedure, model, measurement code, layout script, datasheet and their tests |
 
 The main commands:
 
@@ -203,6 +279,11 @@ make layout                   # build/gds/storb_core.gds
 make pex                      # build/extracted/storb_core.spice
 make sim-pex                  # the benches of make sim with the extracted core
 make test                     # unit tests, then signoff run on each configuration
+make model CORNER=tt          # model bench, then the 256-code map over temperature
+make model-yield CORNER=tt    # the trim procedure on the model over readings of 1.12 to 1.28 V
+make logic                    # the register's Icarus testbench
+make flow                     # the register through OpenROAD on sky130hd
+make datasheet                # doc/datasheet.md from the last signoff run of both configurations
 ```
 
 `make sim` and `make sim-pex` print every figure and exit 0 once their benches ran, whether or not the rows are met; a bench that gives no figures makes them fail. `make corners` runs every bench at the sign-off corners and the shortest benches at eight crossings, and `make mc SEEDS=40` the trim bench over 40 seeds at three corners. `make offset-budget` prints the offset by contributor, `make sizing` writes gm/ID tables into `build/sizing`, and `make trim-table` regenerates the ladder table and the trim constants after a change to the core or the ladder.
@@ -214,12 +295,14 @@ The current verdict of `signoff/storb.toml` is SIGNOFF OPEN: every failed item i
 | path | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
-| `benches/` | ngspice decks (`startup`, `line`, `psrr`, `stab`, `noise`, `core`), the `trim` command bench and the ladder bench |
-| `storb/` | trim procedure, measurement code and the ngspice runner of the command benches |
-| `tools/` | gm/ID tables, ladder table and trim constants generators, offset budget, mismatch summary, noise sum and corner table |
+| `benches/` | ngspice decks (`startup`, `line`, `psrr`, `stab`, `noise`, `core`) and their shared supplies, the model's fixture decks, the ladder bench, the command benches `trim`, `model`, `load` and `logic` (with its testbench), and the register's d_cosim check |
+| `storb/` | trim procedure, model, figure functions and post scripts of the benches, live-point check, readers of ngspice output, the ngspice runner and kit loader, the trimmed whole reference and the model's fixtures |
+| `rtl/` | the trim register and its d_cosim wrapper |
+| `flow/` | the register's flow script, configuration and constraints |
+| `tools/` | gm/ID tables, ladder table and trim constants generators, offset budget, mismatch summary, corner table and the datasheet generator |
 | `layout/` | layout script of `storb_core` and its picture script |
 | `sweeps/` | corner crossings of `make corners`, outside sign-off |
 | `trim/` | generated ladder table and trim constants |
 | `signoff/` | sign-off configurations of the reference and the drawn core, locked limits and the pending list |
 | `tests/` | unit tests, their cases and the planted faults |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet (generated) and its template and plots, design review table, design notes and the layout picture |

@@ -93,3 +93,15 @@ Through d_cosim the Verilator model of the register never reset when RST_N was l
 ## Model fixtures
 
 A DC temperature sweep of the string fixture that started from the state left by the sweep before settled on a false point with the string near 0.3 V. Each sweep now starts after `alterparam` and a `reset`. An emitter left floating with no emitter current charged up when hot, let Q1 conduct and spoiled R1, so emitters that are off are held at 0 V through 1 kΩ. Q2's base-collector leakage (4.6 nA at 125 C at tt) draws current from B2 and turns the trimmed curve up above 115 C. R1 is taken as a slope against current and the leakage is a model term. Without it the model misses the transistors by 1.85 mV (`signoff sim signoff/storb.toml model`, tt).
+
+## Crossings: a start-up helper on the tail (third attempt at sf_cold)
+
+At the sf_cold crossing start-up took 20.6 µs at code 0. A scratch copy of the `startup` run shows three phases. For 10 µs after the ramp the gf line, pulled up with VDDA through the mirror's gate capacitance, sits 0.42 V above pg and closes in with a time constant of about 5 µs, so the tail, E1 and E2 currents rise from zero to 2 µA only by 20 µs. On that current the tail node (several pF of pair well and gate) charges from 0.07 to 2.83 V, the pair carries nothing, M5 holds the follower gate at 0.88 V and VREF creeps up on Q2's base current through R2. The follower gate then slews to 2.1 V on the Miller capacitor in 3.5 µs, the hold releases at VREF near 1.0 V, and VREF settles 7 µs later.
+
+A 2/1 µm PMOS that bypassed the gf filter while the start-up injected gave 16.9 µs at sf_cold, but at tt it held the follower's charging current in gf at release, and with VDDD late VREF rose to 1.51 V, collapsed and restarted. A 0.42/10 µm PMOS pulling the tail up while the start-up injects, sized like the leaker and with VSG = 0 in operation, gave 11.8 µs at sf_cold, 7.0 µs at tt and 6.0 µs at ff_hot, held every crossing and left the leak, injection and idle currents where they were (`signoff sim sweeps/crossings.toml startup` at all eight, `signoff sim signoff/storb.toml startup --corner tt,ss_cold,ff_hot`). The overshoot rose to 65 mV at tt and 223 mV at ss_cold_3v6. At ss_cold the bench then gave no figures: with VDDD late, VREF ended 1.5 mV from its operating point. After power-up the trim drivers' filtered supply sits a diode drop below VDDA and recovers with a time constant near 100 µs, so the closed switches are still weak at 60 µs. The unchanged design passes that check by 0.22 mV only because its later VREF rise lifts the driver supply through the switch gates. The helper was not kept. A start-up this fast needs switches that do not depend on the driver supply's recovery, or a faster recovery. The row stays open with three attempts.
+
+## Ladder share of PSRR at 10 Hz (third attempt)
+
+Scratch copies of the `psrr` run split VREF/VDDA at 10 Hz. At tt the four codes 0, 127, 128 and 255 give -121, -59, -128 and -54 µV/V, and -42, -48, -48 and -54 µV/V with the drivers' filter fed from a ripple-free source (2.2 dB spread). At ss_cold they give -182, -132, -242 and -166 µV/V, and -66, -117, -117 and -166 µV/V (8.0 dB). The switch share appears only with bits 0 to 6 closed, about 80 µV/V at tt and 120 µV/V at ss_cold. The rest is linear in the ladder resistance and antisymmetric about code 128, a base-current change of about 0.6 nA/V at ss_cold through ±80 kΩ of ladder. At ss_cold the switch share now offsets that term at code 0, so scaling the switch share gives at best 2.7 dB and removing it 8 dB. No ladder-only change meets 2 dB there.
+
+Native switch NMOS (nfet_05v0_nvt, 200/0.9 µm, no n-well) lowered the switch resistance's dependence on the driver supply. The spread fell from 7.44 to 5.57 dB at tt and from 3.24 to 3.13 dB at ss_cold, the worst PSRR at 10 Hz rose from 72.3 to 75.6 dB, line regulation and stability held, but the code-step dip at ff_hot rose from 61.2 to 88.4 mV against its 80 mV row, because the native channel carries more charge (`signoff sim signoff/storb.toml psrr line startup stab`). It was not kept. The row needs the base-current share cut, through the E1 and E2 outputs' supply dependence or the core's base-current compensation, and stays open with three attempts.
