@@ -36,21 +36,17 @@ def main():
     print(f"code_model = {part.code}")
     print(f"code_transistors = {code}")
     print(f"vref_trim_model_v = {part.vref_trim:.6f}")
-    print(f"vref_trim_transistors_v = {volts[-1]:.6f}")
-    print(f"dvbe_mv = {point.dvbe * 1e3:.4f}")
-    print(f"string_current_ua = {point.current * 1e6:.4f}")
-    print(f"offset_mv = {point.offset * 1e3:.4f}")
-    print(f"offset_gain = {(fitted.resistor('r2', 27) + point.ladder) / r1 + 1:.4f}")
-    print(f"ib1_na = {point.ib1 * 1e9:.3f}")
-    print(f"ib2_na = {point.ib2 * 1e9:.3f}")
-    print(f"mirror_ratio = {model.polynomial(parameters['mirror']['e1'], 27) / model.polynomial(parameters['mirror']['e2'], 27):.6f}")
-    print(f"r1_kohm = {r1 / 1e3:.4f}")
-    print(f"body_tc1_ppm = {parameters['bar']['body_ohm_per_um'][1] / parameters['bar']['body_ohm_per_um'][0] * 1e4:.2f}")
-    print(f"end_tc1_ppm = {parameters['bar']['end_ohm'][1] / parameters['bar']['end_ohm'][0] * 1e4:.2f}")
-    for name in ("junction.q1", "junction.q2", "junction.q3"):
-        print(f"fit_{name.replace('.', '_')}_uv = {residuals[name] * 1e6:.3f}")
-    print(f"fit_offset_uv = {residuals['amplifier.offset_v'] * 1e6:.3f}")
+    print(f"vref_trim_transistors_v = {transistors.vref_trim_v:.6f}")
 
+    # the fitted terms go to the log as text, not as figures
+    ratio = model.polynomial(parameters["mirror"]["e1"], 27) / model.polynomial(parameters["mirror"]["e2"], 27)
+    body, end = parameters["bar"]["body_ohm_per_um"], parameters["bar"]["end_ohm"]
+    print(f"at 27 C, code 128: dVBE {point.dvbe * 1e3:.4f} mV, string {point.current * 1e6:.4f} uA, "
+          f"offset {point.offset * 1e3:.4f} mV, IB1 {point.ib1 * 1e9:.3f} nA, IB2 {point.ib2 * 1e9:.3f} nA, "
+          f"E1/E2 {ratio:.6f}, R1 {r1 / 1e3:.4f} kohm")
+    print(f"bar first-order TC: body {body[1] / body[0] * 1e4:.2f} ppm/C, head {end[1] / end[0] * 1e4:.2f} ppm/C")
+    print("fit residuals: " + ", ".join(f"{name} {residuals[name] * 1e6:.3f} uV" for name in
+                                         ("junction.q1", "junction.q2", "junction.q3", "amplifier.offset_v")))
 
 if __name__ == "__main__":
     try:

@@ -13,15 +13,13 @@ def main():
     part = reference.trimmed_part(env, env["SIGNOFF_DIR"])
     for label, found in part.checks:
         print(f"{label}: {found}")
-    volts = part.volts
 
     print(f"vref_meas_v = {part.reading_v:.6f}")
     print(f"code = {part.result.code}")
     print(f"vref_pred_v = {part.result.vref_pred_v:.6f}")
     print(f"rail_miss = {int(part.result.rail_miss)}")
     print(f"vref_v = {part.vref_trim_v:.6f}")
-    print(f"box_mv = {(max(volts) - min(volts)) * 1000:.4f}")
-    print(f"tc_ppm = {measure.box_tc_ppm(part.temps_c, volts):.4f}")
+    print(f"tc_ppm = {measure.box_tc_ppm(part.temps_c, part.volts):.4f}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
-from tools.datasheet import DatasheetError, characteristics, read_values, render, spread  # noqa: E402
+from tools.datasheet import (DatasheetError, characteristics, limit_words, read_values, render,  # noqa: E402
+                             spread)
 
 RUN = {"storb": "signoff run signoff/storb.toml, a day", "storb_core": "signoff run signoff/storb_core.toml, a day"}
 
@@ -49,7 +50,10 @@ def test_table_names_the_run_and_lists_missing_rows():
     table, missing = characteristics(values, {"vref_trimmed": "≥ 1.197 ≤ 1.203"}, RUN)
     line = next(line for line in table.splitlines() if line.startswith("| VREF at 27 C after trim |"))
     assert "1.2000 | 1.2000 | 1.2002 | V" in line
-    assert "signoff run signoff/storb.toml, a day" in line and "tt, ss_cold, ff_hot" in line
+    assert line.endswith("| A |")
+    mismatch = next(line for line in table.splitlines() if line.startswith("| box TC after trim, mismatch |"))
+    assert mismatch.endswith("| A, 2 seeds at tt |")
+    assert "- A: `signoff run signoff/storb.toml, a day`" in table
     assert "vref_trimmed" not in missing and "pm_local" in missing
 
 
@@ -57,3 +61,13 @@ def test_render_fails_on_a_missing_slot():
     assert render("a {x} b", {"x": "1"}) == "a 1 b"
     with pytest.raises(DatasheetError):
         render("a b", {"x": "1"})
+
+
+@pytest.mark.parametrize("spec, words", [
+    ({"min": 1.197, "max": 1.203}, "1.197 to 1.203"),
+    ({"min": 180, "max": 180}, "180"),
+    ({"max": 200, "stretch": True}, "≤ 200 (stretch)"),
+    ({"min": 45}, "≥ 45"),
+])
+def test_limit_words(spec, words):
+    assert limit_words(spec) == words

@@ -89,20 +89,26 @@ def corner_of(where):
     return where.split()[0]
 
 
+def limit_words(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        words = f"{low:g} to {high:g}" if low != high else f"{low:g}"
+    elif low is not None:
+        words = f"≥ {low:g}"
+    elif high is not None:
+        words = f"≤ {high:g}" if high != 0 else "0"
+    else:
+        words = ""
+    return words + (" (stretch)" if spec.get("stretch") else "")
+
+
 def limits(paths):
     """Limit words of every row, from the configurations and the files they include."""
     found = {}
     for path in paths:
         data = tomllib.loads(Path(path).read_text())
         for spec in data.get("spec", []):
-            words = []
-            if "min" in spec:
-                words.append(f"≥ {spec['min']:g}")
-            if "max" in spec:
-                words.append(f"≤ {spec['max']:g}")
-            if spec.get("stretch"):
-                words.append("(stretch)")
-            found[spec["name"]] = " ".join(words)
+            found[spec["name"]] = limit_words(spec)
     return found
 
 
@@ -115,23 +121,31 @@ def spread(entries):
     return min(values), sum(typical) / len(typical), max(values)
 
 
-def source(config, row, entries, run):
-    corners = sorted({corner_of(where) for where, *_ in entries}, key=lambda name: CORNERS.index(name)
-                     if name in CORNERS else len(CORNERS))
-    samples = len(entries) > len(corners)
-    words = [f"`{run[config]}`"]
-    if config == "storb_core":
-        words.append("extracted core alone")
-    else:
-        words.append("extracted core, other blocks schematic")
-    if row in MODEL_ROWS:
-        words.append("model fitted at each corner against it")
-    words.append(", ".join(corners) + (f", {len(entries)} runs with mismatch" if samples else ""))
-    return ", ".join(words)
+# runs behind the table, by key
+SOURCES = {
+    "A": "{storb}; `storb_core` extracted from its layout, the other blocks from their netlists",
+    "B": "{storb_core}; the extracted core alone",
+    "M": "the model fitted at each corner by the model bench of run A, against the transistors of run A",
+}
+
+
+def source(config, row, entries):
+    corners = {corner_of(where) for where, *_ in entries}
+    key = "B" if config == "storb_core" else "M" if row in MODEL_ROWS else "A"
+    if len(entries) > len(corners):
+        return f"{key}, {len(entries)} seeds at {', '.join(sorted(corners))}"
+    if corners != set(CORNERS):
+        return f"{key}, {', '.join(name for name in CORNERS if name in corners)} only"
+    return key
+
+
+def legend(run):
+    return "\n".join(f"- {key}: {text.format(**{name: f'`{words}`' for name, words in run.items()})}"
+                      for key, text in SOURCES.items())
 
 
 def characteristics(values, limit_words, run):
-    lines = ["| parameter | limit | min | typ | max | unit | run |", "|---|---|---|---|---|---|---|"]
+    lines = ["| parameter | limit | min | typ | max | unit | source |", "|---|---|---|---|---|---|---|"]
     missing = []
     for label, config, row, scale, digits in ROWS:
         entries = values[config].get(row)
@@ -142,18 +156,18 @@ def characteristics(values, limit_words, run):
         unit = entries[0][2]
         cells = [f"{value:.{digits}f}" for value in (low, typical, high)]
         lines.append(f"| {label} | {limit_words.get(row, '')} | {' | '.join(cells)} | {unit} | "
-                     f"{source(config, row, entries, run)} |")
-    return "\n".join(lines), missing
+                     f"{source(config, row, entries)} |")
+    return "\n".join(lines) + "\n\nSources:\n\n" + legend(run), missing
 
 
-def register(values, limit_words, run):
-    lines = ["| figure | limit | value | unit | run |", "|---|---|---|---|---|"]
+def register(values, limit_words):
+    lines = ["| figure | limit | value | unit | source |", "|---|---|---|---|---|"]
     for label, row, digits in REGISTER_ROWS:
         entries = values.get(row)
         if not entries or len(entries) != 1:
             raise DatasheetError(f"row {row} has {len(entries or [])} figures, one expected")
         _, value, unit, _ = entries[0]
-        lines.append(f"| {label} | {limit_words.get(row, '')} | {value:.{digits}f} | {unit} | `{run}` |")
+        lines.append(f"| {label} | {limit_words.get(row, '')} | {value:.{digits}f} | {unit} | A, at one corner |")
     return "\n".join(lines)
 
 
@@ -224,8 +238,8 @@ def main(argv=None):
     parts = {
         "conditions": ("Min and max are taken over the sign-off corners "
                        + "; ".join(f"{name} ({words})" for name, words in CORNER_WORDS.items())
-                       + ". Typ is tt, or the mean of its mismatch runs. Each row names the run that made it "
-                       "and whether its netlist was extracted, schematic or the model."),
+                       + ". Typ is tt, or the mean of its mismatch runs. Each row names the run that made it, below the "
+                       "table, and whether its figure comes from the extracted core, the netlists or the model."),
         "characteristics": table,
         "curves": plots["curves"],
         "trim": ("The model bench's fit at each corner, trimmed by the procedure over "
@@ -233,7 +247,7 @@ def main(argv=None):
                  "that each limit allows. A constant input offset leaves a slope after a one-point trim, so a "
                  "reading far from 1.194 V trims to 1.200 V with a larger box. The model's own figures; "
                  "`make model-yield` lists every miss.\n\n" + trim_windows(run_folder)),
-        "register": register(values["storb"], limit_words, run["storb"]),
+        "register": register(values["storb"], limit_words),
         "sources": ("This datasheet is generated by `make datasheet` (`tools/datasheet.py`) from "
                     f"`{run['storb']}` and `{run['storb_core']}`; edit `doc/datasheet.in.md` and the generator, "
                     "never the output."),

@@ -94,13 +94,21 @@ def startup(run, folder, files):
 
 
 def vref_code(run, folder, files):
-    fig, axis = figure("VREF against code at 27 C (model)", "code", "VREF (V)")
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.5), dpi=DPI, sharex=True)
+    top.set_title("VREF and its step against code at 27 C (model)", fontsize=10)
+    top.set_ylabel("VREF (V)")
+    bottom.set_ylabel("step (mV)")
+    bottom.set_xlabel("code")
     codes = np.arange(256)
     for corner in CORNERS:
         fitted = model.Model(model.load_parameters(run / "spec" / "model" / f"{corner}_temp_27" /
                                                    "model_parameters.json"))
-        axis.plot(codes, [fitted.vref(27.0, int(code)) for code in codes], color=COLOURS[corner], label=corner)
-    axis.legend(fontsize=8)
+        volts = np.array([fitted.vref(27.0, int(code)) for code in codes])
+        top.plot(codes, volts, color=COLOURS[corner], label=corner)
+        bottom.plot(codes[1:], np.diff(volts) * 1e3, color=COLOURS[corner], lw=0.8)
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+    top.legend(fontsize=8)
     return save(fig, folder, "datasheet_vref_code.png", files)
 
 
@@ -115,9 +123,10 @@ def draw(run, core_run, folder):
         "`signoff/storb_core.toml`).",
         f"![noise]({noise(run, folder, files)})\n\nOutput noise density from `.noise` (`noise` bench).",
         f"![start-up]({startup(run, folder, files)})\n\nVREF (solid) and VDDA (dashed) after a 10 µs ramp "
-        "(`startup` bench).",
-        f"![VREF against code]({vref_code(run, folder, files)})\n\nVREF at 27 C against the code, from the model "
-        "fitted at each corner (`model` bench).",
+        "(`startup` bench). VREF waits near 0.6 V while the mirror's filtered line charges the tail.",
+        f"![VREF against code]({vref_code(run, folder, files)})\n\nVREF at 27 C against the code, and the step from "
+        "each code to the next, from the model fitted at each corner (`model` bench). The step follows the string "
+        "current, and the segments' switches and heads make it uneven, which the procedure's 256-code table carries.",
     ])
     return {"curves": curves, "files": files}
 

@@ -4,6 +4,8 @@ STORB is a 1.200 V self-biased bandgap reference on SKY130 for the SAR ADC of an
 
 One amplifier does all the work. A 1:8 pair of pnp_05v5_W3p40L3p40 emitter followers at equal current feeds a PMOS differential pair, so the amplifier's built-in offset is the PTAT voltage ΔVBE. The amplifier closes a local loop through a source follower whose source is VREF, and the follower's drain current, mirrored up, biases the amplifier's own tail and both emitters. There is no separate bias generator.
 
+The datasheet, `doc/datasheet.md`, is written by `make datasheet` from the last sign-off runs and the model.
+
 ## Block diagram
 
 ```

@@ -61,11 +61,11 @@ The procedure predicts VREF at every code as V0 + (VREF_MEAS - V0)·(Rs + R(code
 Tester flow:
 
 1. Power VDDD, then VDDA, and hold RST_N low for at least 1 µs.
-2. Wait 50 µs and read VREF at 27 C (code 128).
+2. Wait 100 µs after VDDA is up and read VREF at 27 C (code 128). The mirror's filtered line settles the last millivolt about 50 µs after the ramp.
 3. Run the trim procedure on the reading.
 4. Shift the eight bits of the code into SDI, most significant bit first, one bit on each rising CLK edge.
 5. Pulse LATCH. CLK is ignored while LATCH is high.
-6. Wait 20 µs and read VREF again as a check.
+6. Wait 50 µs and read VREF again as a check.
 
 {trim}
 
@@ -83,9 +83,9 @@ Tester flow:
 
 ## Application notes
 
-A new code moves every switch of the ladder. VREF dips and recovers within the code-step figures of the table above, so the ADC must not convert within 20 µs of a LATCH edge. The register loads after every reset, and the start-up row already keeps the ADC waiting 20 µs after VDDA is up.
+A new code moves every switch of the ladder. VREF dips and recovers within the code-step figures of the table above, so the ADC must not convert within 20 µs of a LATCH edge. After every power-up the register is reset to 128 and then loaded with the trimmed code, so this step follows the start-up.
 
-VDDA and VDDD may come in either order. With VDDD late the trim inputs float low until it arrives, and VREF settles within the start-up figure after VDDD rises. RST_N must be held low until VDDD is valid, because the register's state is unknown before.
+VDDA and VDDD may come in either order. With VDDD late the trim inputs sit at 0 V (code 0) until it arrives, and VREF settles within the start-up figure after VDDD rises. RST_N must be held low until VDDD is valid, because the register's state is unknown before.
 
 VREF has no filter capacitor and is meant for a high-impedance load of up to 2 pF. A larger load lowers the local loop's phase margin, and a resistive load takes current from the string.
 
