@@ -1,5 +1,4 @@
-"""Load bench: STORB powers up with the trim register on VDDD, a tester shifts in a code and
-latches it, and VREF before and after is compared with the model's value for each code."""
+"""STORB with its trim register on VDDD, loaded by a tester, against the model."""
 import os
 import shutil
 import subprocess

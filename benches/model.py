@@ -1,5 +1,4 @@
-"""Model bench: the model fitted from block fixtures at the run's corner and sample, trimmed by the
-product procedure, against the whole reference trimmed the same way, from -40 to 125 C."""
+"""Model against the transistors on trimmed VREF from -40 to 125 C."""
 import sys
 from pathlib import Path
 

@@ -1,5 +1,4 @@
-"""Block fixtures of the model: the string with its PNPs, ladder and resistor bars, and the loop
-blocks at the string's current, each simulated through the run's own netlist."""
+"""Block fixtures of the model, simulated through the run's own netlist."""
 import math
 import os
 from pathlib import Path

@@ -1,5 +1,4 @@
-"""The whole reference read at code 128 and 27 C, trimmed by the product procedure and swept
-over temperature, as a tester and the trim bench see it."""
+"""The whole reference trimmed as a tester trims it."""
 from pathlib import Path
 from typing import NamedTuple
 
