@@ -12,7 +12,7 @@ def _is_real(value):
     return isinstance(value, numbers.Real) and not isinstance(value, bool)
 
 
-def _finite_reals(values, name):
+def finite_reals(values, name):
     try:
         values = list(values)
     except TypeError:
@@ -26,8 +26,8 @@ def _finite_reals(values, name):
 
 
 def box_tc_ppm(temps_c, volts):
-    temps = _finite_reals(temps_c, "temperatures")
-    volts = _finite_reals(volts, "voltages")
+    temps = finite_reals(temps_c, "temperatures")
+    volts = finite_reals(volts, "voltages")
     if len(temps) != len(volts):
         raise ValueError(f"{len(temps)} temperatures against {len(volts)} voltages")
     span = max(temps) - min(temps)
@@ -53,7 +53,7 @@ def worst(values, limit):
 
 
 def psrr_db(freqs_hz, h, at_hz):
-    freqs = _finite_reals(freqs_hz, "frequencies")
+    freqs = finite_reals(freqs_hz, "frequencies")
     try:
         gains = list(h)
     except TypeError:

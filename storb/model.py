@@ -7,6 +7,8 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
+import numpy as np
+
 from storb import measure, trim
 
 KELVIN = 273.15
@@ -49,22 +51,13 @@ def _real(value):
 
 
 def _reals(values, name):
-    try:
-        values = list(values)
-    except TypeError:
-        raise ValueError(f"{name} is not a sequence") from None
-    if not values:
-        raise ValueError(f"{name} is empty")
-    for index, value in enumerate(values):
-        if not _real(value):
-            raise ValueError(f"{name}[{index}] = {value!r} is not a finite number")
-    return [float(value) for value in values]
+    return measure.finite_reals(values, name)
 
 
 # least squares
 
 def least_squares(rows, values):
-    """Coefficients c that minimise |A c - y|, by modified Gram-Schmidt on scaled columns."""
+    """Coefficients c that minimise |A c - y|, with the columns of A scaled to unit length first."""
     values = _reals(values, "values")
     rows = [_reals(row, f"row {index}") for index, row in enumerate(rows)]
     if len(rows) != len(values):
@@ -75,25 +68,14 @@ def least_squares(rows, values):
     if len(rows) < width:
         raise ValueError(f"{len(rows)} points for {width} coefficients")
 
-    columns = [[row[j] for row in rows] for j in range(width)]
-    scales = [math.sqrt(math.fsum(x * x for x in column)) for column in columns]
-    if min(scales) == 0:
+    matrix = np.array(rows)
+    scales = np.linalg.norm(matrix, axis=0)
+    if scales.min() == 0:
         raise ValueError("a basis function is zero at every point")
-    q = [[x / scale for x in column] for column, scale in zip(columns, scales)]
-    r = [[0.0] * width for _ in range(width)]
-    for j in range(width):
-        for i in range(j):
-            r[i][j] = math.fsum(a * b for a, b in zip(q[i], q[j]))
-            q[j] = [b - r[i][j] * a for a, b in zip(q[i], q[j])]
-        r[j][j] = math.sqrt(math.fsum(x * x for x in q[j]))
-        if r[j][j] < 1e-10:
-            raise ValueError("the basis functions are not independent over these points")
-        q[j] = [x / r[j][j] for x in q[j]]
-    projection = [math.fsum(a * b for a, b in zip(q[i], values)) for i in range(width)]
-    scaled = [0.0] * width
-    for i in reversed(range(width)):
-        scaled[i] = (projection[i] - math.fsum(r[i][j] * scaled[j] for j in range(i + 1, width))) / r[i][i]
-    return [c / scale for c, scale in zip(scaled, scales)]
+    scaled, _, rank, singular = np.linalg.lstsq(matrix / scales, np.array(values), rcond=None)
+    if rank < width or singular[-1] < 1e-10:
+        raise ValueError("the basis functions are not independent over these points")
+    return [float(c) for c in scaled / scales]
 
 
 def _largest_residual(rows, values, coefficients):
