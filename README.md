@@ -60,6 +60,8 @@ A tester sends eight CLK pulses with the code on SDI, stops CLK or keeps it runn
 
 The register has 17 flip-flops and one clock gate (`sky130_fd_sc_hd__dlclkp_1`). Its Icarus testbench (`benches/logic.py`) runs two registers chained through SDO against a behavioural reference model at 10 MHz. It loads all 256 codes, pulses CLK while LATCH is high (also with LATCH falling while CLK is high), resets with no clock edge, with CLK high, with LATCH high and in the middle of a code, and fails any check on an unknown or floating output. `make logic-gates` runs the same testbench on the routed netlist with the kit's functional cell models. `flow/flow.py` takes the register through the stock OpenROAD flow on sky130hd with slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 5% derate on both, and times the routed design with one corner loaded at a time.
 
+From the `signoff run signoff/storb.toml` of `.ci/run` on 2026-12-25:
+
 | figure | limit | value | bench |
 |---|---|---|---|
 | testbench failures | 0 | 0 | logic |
@@ -69,6 +71,8 @@ The register has 17 flip-flops and one clock gate (`sky130_fd_sc_hd__dlclkp_1`).
 | worst slack, fast corner | ≥ 0 ns | 0.473 ns (hold; setup 9.793 ns) | flow |
 
 In the whole circuit the register runs through d_cosim as a Verilator model of its RTL, between ADC and DAC bridges at VDDD levels and through 1 kΩ into the trim pins (`benches/load.py`). The tester resets it, VDDA ramps up, eight bits of code 180 are shifted in at 1 MHz and LATCH is pulsed 86 µs after power-up. VREF is read before and 45 µs after, and each reading is compared with the model fitted at the same corner for the code that the pins hold.
+
+The `load` bench in the same run gave:
 
 | corner | code after reset | VREF | model | code loaded | VREF | model |
 |---|---|---|---|---|---|---|
@@ -139,7 +143,7 @@ Four planted faults (`tests/faults/`) are patches that `signoff run` applies to 
 | `trim_reg_plain_clock_gate` | the register's CLK gated by a plain AND with LATCH | logic_bench |
 | `pair_pattern_slip` | the input pair's common-centroid pattern slipped in the layout | LVS of `signoff/storb_core.toml` |
 
-The ladder slip moves the model's figures (its trimmed VREF to 1.2048 V and its box to 30.1 ppm/C at tt), while the model still agrees with the transistors, because both see the same ladder. The trim procedure uses the committed table, so the trimmed VREF misses by 4.9 mV.
+Every fault was caught in the `signoff run` of `.ci/run` on 2026-12-25. The ladder slip moves the model's figures (its trimmed VREF to 1.2048 V and its box to 30.1 ppm/C at tt, `signoff sim ... model` on a patched copy), while the model still agrees with the transistors, because both see the same ladder. The trim procedure uses the committed table, so the trimmed VREF misses by 4.9 mV.
 
 Everything not met or not built yet is listed, with its best figure and reason, in `signoff/pending`.
 
@@ -179,6 +183,8 @@ The fixtures (`storb/blocks.py`, `benches/model_string.sp`, `benches/model_loop.
 
 The `model` bench fits the model, trims it with the product procedure from its own reading, trims the whole reference the same way, and compares the two curves from -40 to 125 C (`storb/reference.py`). Every term is needed for the 1.5 mV row: removed one at a time at tt (model bench, a scratch copy of the model), the error grows from 0.31 mV to 7.6 mV without the resistors' temperature coefficients, 5.8 mV with the offset held at its 27 C value, 5.7 mV without the ladder's temperature coefficient, 4.6 mV with equal base currents, 1.85 mV without the leakage (4 nA on Q2 at 125 C) and 1.05 mV without the junctions' curvature terms.
 
+The figures below are the `model` bench's in the `signoff run signoff/storb.toml` of `.ci/run` on 2026-12-25.
+
 | corner | model against transistors | trimmed box, model | trimmed box, transistors | code, both |
 |---|---|---|---|---|
 | tt | 0.31 mV | 23.2 ppm/C | 23.5 ppm/C | 138 |
@@ -187,7 +193,7 @@ The `model` bench fits the model, trims it with the product procedure from its o
 
 The worst difference is at 125 C at every corner. Three mismatch seeds outside CI's (`signoff sim signoff/storb.toml model --corner tt --samples 3 --seed 99`) gave 0.30 to 0.34 mV.
 
-`make model CORNER=tt` writes the 256-code map from -40 to 125 C (`build/model/map_tt.csv`) and a summary. `make model-yield` trims the model over 4000 offsets (seed 4711) that span readings of 1.12 to 1.28 V and lists every reading that misses 1.200 V ± 3 mV or a 50 ppm/C box.
+`make model CORNER=tt` writes the 256-code map from -40 to 125 C (`build/model/map_tt.csv`) and a summary. `make model-yield` (run on 2026-12-25 as `make model CORNER=C` then `make model-yield CORNER=C` for each corner) trims the model over 4000 offsets (seed 4711) that span readings of 1.12 to 1.28 V and lists every reading that misses 1.200 V ± 3 mV or a 50 ppm/C box.
 
 | corner | readings that meet both | box misses | beyond code 255 | VREF misses |
 |---|---|---|---|---|
@@ -207,7 +213,7 @@ The picture is drawn by `make layout-png`.
 
 ## Mismatch
 
-`make mc SEEDS=40` (run on 2026-12-25, seeds 47110001 to 47110040 drawn by `--seed 4711`, none of them CI's) runs the `trim` bench with the extracted core at each sign-off corner. K is the design's offset gain, measured with 1 mV in series with M1's gate. Every seed was live at every corner.
+`make mc SEEDS=40` (run on 2026-12-25 before the benches' figures moved into `storb.post`, which reproduces them within 1.1e-4 relative, and not rerun since; seeds 47110001 to 47110040 drawn by `--seed 4711`, none of them CI's) runs the `trim` bench with the extracted core at each sign-off corner. K is the design's offset gain, measured with 1 mV in series with M1's gate. Every seed was live at every corner.
 
 | corner | seeds | σ of untrimmed VREF | σ/K | worst trimmed VREF | worst box after trim | over 80 ppm/C |
 |---|---|---|---|---|---|---|
@@ -219,7 +225,7 @@ The offset budget by contributor (`make offset-budget`, tt, 27 C, code 128, seed
 
 ## Corners and crossings
 
-`make corners` (run on 2026-12-25) runs every bench at tt, ss_cold and ff_hot, whose figures agree with the Results above, and the start-up, line, PSRR and stability benches at eight crossings that the specification's ranges allow, defined in `sweeps/crossings.toml`. All are with the extracted core.
+`make corners` (run on 2026-12-25 before the benches' figures moved into `storb.post`, and not rerun since) runs every bench at tt, ss_cold and ff_hot, whose figures agree with the Results above, and the start-up, line, PSRR and stability benches at eight crossings that the specification's ranges allow, defined in `sweeps/crossings.toml`. All are with the extracted core.
 
 | crossing | process | VDDA | temperature | resistors and capacitors |
 |---|---|---|---|---|

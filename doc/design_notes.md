@@ -105,3 +105,15 @@ A 2/1 µm PMOS that bypassed the gf filter while the start-up injected gave 16.9
 Scratch copies of the `psrr` run split VREF/VDDA at 10 Hz. At tt the four codes 0, 127, 128 and 255 give -121, -59, -128 and -54 µV/V, and -42, -48, -48 and -54 µV/V with the drivers' filter fed from a ripple-free source (2.2 dB spread). At ss_cold they give -182, -132, -242 and -166 µV/V, and -66, -117, -117 and -166 µV/V (8.0 dB). The switch share appears only with bits 0 to 6 closed, about 80 µV/V at tt and 120 µV/V at ss_cold. The rest is linear in the ladder resistance and antisymmetric about code 128, a base-current change of about 0.6 nA/V at ss_cold through ±80 kΩ of ladder. At ss_cold the switch share now offsets that term at code 0, so scaling the switch share gives at best 2.7 dB and removing it 8 dB. No ladder-only change meets 2 dB there.
 
 Native switch NMOS (nfet_05v0_nvt, 200/0.9 µm, no n-well) lowered the switch resistance's dependence on the driver supply. The spread fell from 7.44 to 5.57 dB at tt and from 3.24 to 3.13 dB at ss_cold, the worst PSRR at 10 Hz rose from 72.3 to 75.6 dB, line regulation and stability held, but the code-step dip at ff_hot rose from 61.2 to 88.4 mV against its 80 mV row, because the native channel carries more charge (`signoff sim signoff/storb.toml psrr line startup stab`). It was not kept. The row needs the base-current share cut, through the E1 and E2 outputs' supply dependence or the core's base-current compensation, and stays open with three attempts.
+
+## Relative includes in command benches
+
+Once `drive.spice` took its supplies from `benches/supplies.spice`, the trim bench stopped with "Could not find include file" (`signoff sim ... trim`, tt). signoff resolves a deck's includes from the project's root, but a command bench runs ngspice in its run folder, where a relative path inside an included file points nowhere. Command benches now write such bench files into their decks through `storb.spice.bench_text`, which expands the project's own includes.
+
+## Dead operating point taken as a broken run
+
+The first post scripts exited with status 1 on a dead operating point. signoff then counted the start-up bench as a run that gave no value, not as a row that failed, and the planted fault `startup_injection_open` was reported as not caught (`signoff run signoff/storb.toml`). A dead point now prints its reason and no figures with status 0, so its rows are not measured and fail. A missing or unreadable vector file still fails the run with status 1.
+
+## Load bench read before the core had settled
+
+The first load bench read VREF 25 to 40 µs after power-up and found it 1.1 mV above the start-up bench's final value at tt (`signoff sim ... load`). After the 1% band is reached the filtered mirror line still moves VREF by about a millivolt, with a time constant near 10 µs. The bench now reads 70 to 75 µs after the ramp starts and 45 µs after LATCH, where VREF is within 0.05 mV of the start-up bench's operating point at tt and ff_hot and 0.3 mV at ss_cold. The datasheet's tester flow waits 100 µs before the reading.
