@@ -7,7 +7,7 @@ MC_SEED ?= 4711
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_CORNERS := tt,ss_cold,ff_hot
-CROSSINGS := ss_hot,ss_cold_3v6,ff_cold,ff_hot_3v0,ss_cold_rlow,ff_hot_rhigh,sf_cold,fs_hot
+CROSSINGS := ss_hot,ss_cold_3v6,ff_cold,ff_hot_3v0,ss_cold_rlow,ff_hot_rhigh,sf_cold,fs_hot,sf_cold_3v6,fs_hot_3v6
 GDS := build/gds/storb_core.gds
 
 .PHONY: all deps sizing sim sim-pex corners layout layout-png pex trim trim-table test offset-budget mc logic flow logic-gates model model-yield datasheet
