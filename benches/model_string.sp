@@ -23,11 +23,19 @@ xcore rtop e1 e2 vdda vdda vdda 0 storb_core
 re1 e1 0 {emitter_hold}
 re2 e2 0 {emitter_hold}
 
+* guided start of every sweep at its first point, -40 C
+.nodeset v(rtop)={0.65 + 0.45 * level} v(xcore.b2)={0.72 + 0.13 * level} v(xcore.b1)={0.72 + 0.09 * level}
++ v(xcore.bq1)={0.72 + 0.09 * level} v(xcore.eq3)=0.78 v(e1)={1.58 * emit} v(e2)={1.58 * emit}
+
 * blocks tied off
+* the mirror carries a bias current and the start-up's gate and k are low, because with every pin on
+* vdda their bias nodes rest on leakage alone. Near 100 C at fs, 3.0 V no stepping then found an
+* operating point, and the transient one that ngspice fell back to left the string off by millivolts.
 xamp 0 0 0 0 storb_amp
 xfollower 0 0 0 0 storb_follower
-xmirror vdda 0 vdda vdda vdda vdda vdda vdda storb_mirror
-xstartup vdda 0 vdda vdda vdda 0 storb_startup
+xmirror vdda 0 mirror_in vdda vdda vdda vdda vdda storb_mirror
+imirror mirror_in 0 1u
+xstartup vdda 0 0 0 vdda 0 storb_startup
 
 * bars of the core's resistor, two lengths for the body and the ends
 ibar_short 0 bar_short 1u

@@ -78,8 +78,19 @@ def least_squares(rows, values):
     return [float(c) for c in scaled / scales]
 
 
-def _largest_residual(rows, values, coefficients):
-    return max(abs(math.fsum(a * c for a, c in zip(row, coefficients)) - y) for row, y in zip(rows, values))
+class Residual(float):
+    """Largest difference between a fit and its points, with the temperature of that point."""
+
+    def __new__(cls, value, temp_c=None):
+        residual = super().__new__(cls, value)
+        residual.temp_c = temp_c
+        return residual
+
+
+def _largest_residual(rows, values, coefficients, temps):
+    misses = [abs(math.fsum(a * c for a, c in zip(row, coefficients)) - y) for row, y in zip(rows, values)]
+    worst = max(range(len(misses)), key=misses.__getitem__)
+    return Residual(misses[worst], temps[worst])
 
 
 # temperature polynomials, in x = (T - 27 C) / 100 K
@@ -97,7 +108,7 @@ def fit_polynomial(temps_c, values, terms):
     temps = _reals(temps_c, "temperatures")
     rows = [[_x(temp) ** power for power in range(terms)] for temp in temps]
     coefficients = least_squares(rows, values)
-    return coefficients, _largest_residual(rows, values, coefficients)
+    return coefficients, _largest_residual(rows, values, coefficients, temps)
 
 
 # junction voltage, u = T / 300.15 K:
@@ -118,10 +129,10 @@ def junction_voltage(coefficients, temp_c, current):
 
 
 def fit_junction(temps_c, currents, volts):
-    rows = [_junction_row(temp, current) for temp, current in zip(_reals(temps_c, "temperatures"),
-                                                                 _reals(currents, "currents"))]
+    temps = _reals(temps_c, "temperatures")
+    rows = [_junction_row(temp, current) for temp, current in zip(temps, _reals(currents, "currents"))]
     coefficients = least_squares(rows, volts)
-    return coefficients, _largest_residual(rows, volts, coefficients)
+    return coefficients, _largest_residual(rows, volts, coefficients, temps)
 
 
 # current gain: ln(beta) = b0 + b1 ln u + b2 ln(IE / I_ref) + b3 (ln u)^2 + b4 ln u ln(IE / I_ref)
@@ -150,11 +161,11 @@ def fit_leakage(temps_c, leaks, floor=50e-12):
     points = [(temp, leak) for temp, leak in zip(_reals(temps_c, "temperatures"), _reals(leaks, "leakages"))
               if leak > floor]
     if len(points) < 2:
-        return [math.log(floor) - 20.0, 0.0], 0.0
+        return [math.log(floor) - 20.0, 0.0], Residual(0.0)
     rows = [_leak_row(temp) for temp, _ in points]
     logs = [math.log(leak) for _, leak in points]
     coefficients = least_squares(rows, logs)
-    return coefficients, _largest_residual(rows, logs, coefficients)
+    return coefficients, _largest_residual(rows, logs, coefficients, [temp for temp, _ in points])
 
 
 def base_current(coefficients, leak_coefficients, temp_c, emitter_current):
@@ -175,7 +186,7 @@ def fit_beta(temps_c, emitter_currents, base_currents):
     rows = [_beta_row(temp, emitter) for temp, emitter in zip(temps, emitters)]
     log_beta = [math.log(emitter / base - 1) for emitter, base in zip(emitters, bases)]
     coefficients = least_squares(rows, log_beta)
-    return coefficients, _largest_residual(rows, log_beta, coefficients)
+    return coefficients, _largest_residual(rows, log_beta, coefficients, temps)
 
 
 # parameters
@@ -349,6 +360,61 @@ STRING_COLUMNS = ("temp", "rtop", "b2", "b1", "bq1", "eq3", "e1", "e2", "bar_sho
 LOOP_COLUMNS = ("temp", "e1", "e2", "fsrc", "gate", "ie1", "ie2", "tail")
 
 
+# largest residual of each fit, in the unit of its points or as a fraction of the fitted value.
+# Healthy fits leave a third of a bound or less at tt, ss_cold and ff_hot, while a point taken from a
+# failed operating point sat 1.46 mV off. Where a term reaches VREF, its bound is worth at most 0.5 mV
+# of the model's 1.5 mV (40 uV of VEB1, VEB2 or offset is 0.50 mV through K, 1e-3 of E1 gain 0.46 mV).
+# Base current and leakage are fitted in logarithms, and their bounds catch gross failures only, as
+# does the tail's, whose gain moves only the pair's bias and leaves its cubic by 9e-4 at sf_cold.
+RESIDUAL_BOUNDS = {
+    "junction": (40e-6, "V"),
+    "junction.q3": (150e-6, "V"),
+    "beta": (0.05, "ln"),
+    "leakage": (1.0, "ln"),
+    "resistor": (1e-4, "relative"),
+    "bar": (1e-4, "relative"),
+    "ladder": (100.0, "ohm"),
+    "mirror": (1e-3, "gain"),
+    "mirror.tail": (1e-2, "gain"),
+    "amplifier.offset_v": (40e-6, "V"),
+    "amplifier.offset_per_v": (1e-4, "V/V"),
+}
+
+
+def _shown(value, unit):
+    if unit == "V":
+        return f"{value * 1e6:.1f} uV"
+    if unit == "relative":
+        return f"{value * 1e6:.1f} ppm of its value"
+    return f"{value:.3g} {unit}"
+
+
+def check_residuals(parameters, residuals, fixture):
+    """Refuse a fit whose largest residual exceeds the bound of its term."""
+    misses = []
+    for name, residual in residuals.items():
+        group, term = name.split(".", 1)
+        bound = RESIDUAL_BOUNDS.get(name) or RESIDUAL_BOUNDS.get(group)
+        if bound is None:
+            raise ValueError(f"{fixture}: {name} has no residual bound")
+        limit, unit = bound
+        temp = getattr(residual, "temp_c", None)
+        value = float(residual)
+        if unit == "relative":
+            fitted = abs(polynomial(parameters[group][term], REFERENCE_C if temp is None else temp))
+            value = value / fitted if fitted > 0 else math.inf
+        if not value <= limit:
+            where = "" if temp is None else f" at {temp:g} C"
+            misses.append((value / limit, f"the fit of {name} misses a point by {_shown(value, unit)}{where}, "
+                                          f"more than its bound of {_shown(limit, unit)}"))
+
+    # the worst first, by its share of the bound
+    if misses:
+        misses.sort(key=lambda miss: miss[0] if math.isfinite(miss[0]) else math.inf, reverse=True)
+        others = f" ({len(misses) - 1} more terms miss their bounds)" if len(misses) > 1 else ""
+        raise ValueError(f"{fixture}: {misses[0][1]}{others}; the fixture's points are not smooth")
+
+
 def string_current(level, temp_c):
     """The string fixture's drive: level times 1 uA, proportional to absolute temperature."""
     return level * REFERENCE_CURRENT_A * (temp_c + KELVIN) / REFERENCE_K
@@ -442,6 +508,7 @@ def fit_string(off, on, ladder_current=REFERENCE_CURRENT_A):
         parameters["junction"][name], residuals[f"junction.{name}"] = fit_junction(*zip(*rows))
     for name, rows in bases.items():
         parameters["beta"][name], residuals[f"beta.{name}"] = fit_beta(*zip(*rows))
+    check_residuals(parameters, residuals, "string fixture")
     return parameters, residuals
 
 
@@ -477,6 +544,7 @@ def fit_loop(parameters, runs, current_coefficients):
         offsets.append(offset_a + slope * (SERVO_TARGET_V - first["fsrc"][index]))
     parameters["amplifier"]["offset_v"], residuals["amplifier.offset_v"] = fit_polynomial(temps, offsets, 4)
     parameters["amplifier"]["offset_per_v"], residuals["amplifier.offset_per_v"] = fit_polynomial(temps, slopes, 3)
+    check_residuals(parameters, residuals, "loop fixture")
     return check_parameters(parameters), residuals
 
 

@@ -22,6 +22,11 @@ STRICT_LINE = re.compile(r"error|abort|fail|singular|timestep too small|transien
                          r"no convergence|not available|no such", re.IGNORECASE)
 STEPPING = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
 
+# when source stepping fails too, ngspice takes the end of a transient as the operating point and
+# says so only in a note. That point is not a DC solution, and a DC sweep carried on from it stayed
+# millivolts off, so every run refuses it.
+FALLBACK = re.compile(r"source stepping failed|transient op|simulation\(s\) aborted", re.IGNORECASE)
+
 PARENTS = ("cells/storb_trim.spice", "cells/storb.spice")
 
 
@@ -120,7 +125,16 @@ def run(deck, folder, name, strict=False, timeout_s=1200):
     failures = [line.strip() for line in log.splitlines() if pattern.search(line) and not STEPPING.search(line)]
     if failures:
         raise SimulationError(f"{name}: " + "; ".join(failures[:5]) + f" (log in {folder / name}.log)")
+    fallen = operating_point_failures(log)
+    if fallen:
+        raise SimulationError(f"{name}: an operating point failed and fell back to a transient one ("
+                              + "; ".join(fallen[:3]) + f"), log in {folder / name}.log")
     return log
+
+
+def operating_point_failures(log):
+    """Lines of an ngspice log that show a failed operating point or its transient fallback."""
+    return [line.strip() for line in log.splitlines() if FALLBACK.search(line)]
 
 
 def figures(log, required=()):

@@ -1,12 +1,13 @@
 import json
 import math
+import runpy
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from storb import model, trim
+from storb import blocks, model, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 LN8 = math.log(8)
@@ -200,6 +201,139 @@ def test_loop_fit_recovers_offset_slope_and_gain():
     assert model.polynomial(parameters["mirror"]["tail"], -40) == pytest.approx(1.02, rel=1e-9)
     assert model.polynomial(parameters["amplifier"]["offset_v"], 100) == pytest.approx(1.2e-3 + 4e-6 * 73, abs=1e-12)
     assert model.polynomial(parameters["amplifier"]["offset_per_v"], 0) == pytest.approx(2e-4, rel=1e-6)
+
+
+def fixture_terms():
+    # hand-set terms with a current-dependent VEB3, a finite gain and a leakage that rises out of the floor
+    parameters = hand_set(q3_slope=1.0)
+    parameters["beta"] = {"q1": [3.0, 1.5, 0.05, 0.0, 0.0], "q2": [2.9, 1.4, 0.04, 0.0, 0.0]}
+    parameters["leakage"] = {"q1": [math.log(2e-13), 1.1], "q2": [math.log(1e-12), 1.1]}
+    return parameters
+
+
+def synthetic_string(parameters):
+    """Runs of the string fixture that follow the given terms exactly, as (level, columns) pairs."""
+    fitted = model.Model(parameters)
+    junction, beta, leak = parameters["junction"], parameters["beta"], parameters["leakage"]
+    temps = [float(temp) for temp in range(-40, 126, 5)]
+    off, on = [], []
+    for emit, runs in ((0, off), (1, on)):
+        for level in (0.75, 1.0, 1.3):
+            run = {name: [] for name in model.STRING_COLUMNS}
+            for temp in temps:
+                current = model.string_current(level, temp)
+                r1, r2, r3, r4 = (fitted.resistor(name, temp) for name in ("r1", "r2", "r3", "r4"))
+                if emit:
+                    ib1 = model.base_current(beta["q1"], leak["q1"], temp, current)
+                    ib2 = model.base_current(beta["q2"], leak["q2"], temp, current)
+                else:
+                    ib1, ib2 = -model.leakage(leak["q1"], temp), -model.leakage(leak["q2"], temp)
+                total, i3 = current + ib1 + ib2, 1e-6
+                for _ in range(200):
+                    eq3 = model.junction_voltage(junction["q3"], temp, i3)
+                    b1 = (total + eq3 / r4) / (1 / r3 + 1 / r4)
+                    i3 = (b1 - eq3) / r4
+                b2 = b1 + r1 * (current + ib2)
+                bq1 = b1 + fitted.rb(temp) * ib1
+                node = 1.2
+                values = {"temp": temp, "rtop": b2 + r2 * current, "b2": b2, "b1": b1, "bq1": bq1, "eq3": eq3,
+                          "e1": bq1 + model.junction_voltage(junction["q1"], temp, current) if emit else 0.0,
+                          "e2": b2 + model.junction_voltage(junction["q2"], temp, current) if emit else 0.0,
+                          "bar_short": fitted.bar(model.BAR_SHORT_UM, temp) * 1e-6,
+                          "bar_long": fitted.bar(model.BAR_LONG_UM, temp) * 1e-6, "node0": node}
+                for stage in range(model.STAGES):
+                    node -= parameters["ladder"][f"{'open' if emit else 'closed'}{stage}"][0] * 1e-6
+                    values[f"node{stage + 1}"] = node
+                for name, value in values.items():
+                    run[name].append(value)
+            runs.append((level, run))
+    return off, on
+
+
+def test_string_fit_recovers_its_terms():
+    parameters = fixture_terms()
+    fitted, residuals = model.fit_string(*synthetic_string(parameters))
+    assert model.polynomial(fitted["resistor"]["r1"], 80) == pytest.approx(R1, rel=1e-9)
+    assert model.polynomial(fitted["resistor"]["r3"], -40) == pytest.approx(R3, rel=1e-6)
+    assert model.polynomial(fitted["ladder"]["open7"], 125) == pytest.approx(LSB * 128, rel=1e-9)
+    for name in ("q1", "q2", "q3"):
+        assert model.junction_voltage(fitted["junction"][name], 100, 1.2e-6) == pytest.approx(
+            model.junction_voltage(parameters["junction"][name], 100, 1.2e-6), abs=1e-9)
+    assert model.leakage(fitted["leakage"]["q2"], 125) == pytest.approx(model.leakage(parameters["leakage"]["q2"], 125),
+                                                                      rel=1e-6)
+    assert fitted["beta"]["q2"] == pytest.approx(parameters["beta"]["q2"], abs=1e-6)
+    assert max(residuals[f"junction.{name}"] for name in ("q1", "q2", "q3")) < 1e-9
+
+
+@pytest.mark.parametrize("column, term", [("e2", "junction.q2"), ("e1", "junction.q1")])
+def test_string_fit_refuses_a_displaced_point(column, term):
+    # one point 1 mV off its neighbours, as a transient operating point left it
+    off, on = synthetic_string(fixture_terms())
+    index = on[1][1]["temp"].index(105.0)
+    on[1][1][column][index] += 1e-3
+    with pytest.raises(ValueError, match=rf"string fixture: the fit of {term} misses a point by 9\d\d\.\d uV at 105 C"):
+        model.fit_string(off, on)
+
+
+def test_string_fit_takes_a_point_inside_its_bound():
+    off, on = synthetic_string(fixture_terms())
+    on[1][1]["e2"][on[1][1]["temp"].index(105.0)] += 20e-6
+    _, residuals = model.fit_string(off, on)
+    assert 15e-6 < residuals["junction.q2"] < 40e-6
+    assert residuals["junction.q2"].temp_c == 105.0
+
+
+def test_loop_fit_refuses_a_displaced_offset():
+    runs, current = synthetic_loop(0.987, 1.2e-3, 4e-6, 2e-4)
+    index = runs[0]["temp"].index(65.0)
+    for run in runs:
+        run["e1"][index] += 1e-3
+    with pytest.raises(ValueError, match=r"loop fixture: the fit of amplifier\.offset_v misses a point by .* at 65 C"):
+        model.fit_loop(hand_set(), runs, current)
+
+
+@pytest.mark.parametrize("first, second", [(80e-6, 200e-6), (200e-6, 80e-6)])
+def test_refusal_names_the_worst_term(first, second):
+    parameters = hand_set()
+    residuals = {"junction.q1": model.Residual(first, -40.0), "junction.q2": model.Residual(second, 125.0)}
+    worst = "junction.q1 misses a point by 200.0 uV at -40 C" if first > second else \
+        "junction.q2 misses a point by 200.0 uV at 125 C"
+    with pytest.raises(ValueError, match=rf"{worst}.*\(1 more terms"):
+        model.check_residuals(parameters, residuals, "string fixture")
+
+
+def test_relative_bound_scales_with_the_term():
+    # 1e-4 of R1 (54 kohm) is 5.4 ohm
+    parameters = hand_set()
+    model.check_residuals(parameters, {"resistor.r1": model.Residual(5.0, 27.0)}, "string fixture")
+    with pytest.raises(ValueError, match="resistor.r1"):
+        model.check_residuals(parameters, {"resistor.r1": model.Residual(6.0, 27.0)}, "string fixture")
+
+
+@pytest.mark.parametrize("residuals", [{"curvature.q3": model.Residual(1e-6, 27.0)}, {"noise.q1": 0.0},
+                                       {"junction.q1": float("nan")}, {"ladder.open7": math.inf}])
+def test_unbounded_or_garbled_residual_fails(residuals):
+    with pytest.raises(ValueError):
+        model.check_residuals(hand_set(), residuals, "string fixture")
+
+
+def test_model_bench_exits_with_the_refusal(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+
+    def refused(env, folder):
+        off, on = synthetic_string(fixture_terms())
+        on[1][1]["e2"][7] += 1e-3
+        return model.fit_string(off, on)
+
+    monkeypatch.setattr(blocks, "fit", refused)
+    with pytest.raises(SystemExit) as stop:
+        runpy.run_path(str(ROOT / "benches" / "model.py"), run_name="__main__")
+    assert stop.value.code == 1
+    printed = capsys.readouterr()
+    assert "model bench: string fixture: the fit of junction.q2 misses a point" in printed.err
+    assert "at -5 C" in printed.err
+    assert "err_mv" not in printed.out
 
 
 def test_offset_for_reading_inverts_the_model():

@@ -1,3 +1,6 @@
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from storb import spice
@@ -62,3 +65,37 @@ def test_figures_names_the_missing():
     assert found == {"vref_v": 1.2}
     with pytest.raises(spice.SimulationError, match="idd_ua"):
         spice.figures("vref_v = 1.2\n", ["vref_v", "idd_ua"])
+
+
+# operating points that ngspice failed to find
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def ngspice_says(monkeypatch):
+    def install(stdout="", stderr=""):
+        def fake(command, **options):
+            return subprocess.CompletedProcess(command, 0, stdout=stdout, stderr=stderr)
+        monkeypatch.setattr(spice.subprocess, "run", fake)
+    return install
+
+
+def test_fallback_lines_found():
+    assert spice.operating_point_failures((CASES / "ngspice_op_fallback.log").read_text()) == [
+        "Warning: source stepping failed", "Note: Transient op started", "Note: Transient op finished successfully"]
+    assert spice.operating_point_failures((CASES / "ngspice_op_stepping.log").read_text()) == []
+
+
+@pytest.mark.parametrize("stream", ["stdout", "stderr"])
+def test_run_refuses_transient_fallback(tmp_path, ngspice_says, stream):
+    ngspice_says(**{stream: (CASES / "ngspice_op_fallback.log").read_text()})
+    with pytest.raises(spice.SimulationError, match="fixture: an operating point failed"):
+        spice.run("* deck\n.end\n", tmp_path, "fixture")
+    assert "Transient op started" in (tmp_path / "fixture.log").read_text()
+
+
+def test_run_takes_completed_stepping(tmp_path, ngspice_says):
+    log = (CASES / "ngspice_op_stepping.log").read_text()
+    ngspice_says(log)
+    assert spice.run("* deck\n.end\n", tmp_path, "fixture") == log
