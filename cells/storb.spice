@@ -18,7 +18,4 @@ cw1 vref vss 20f
 cw2 pg vss 10f
 cw3 gate vss 10f
 cw4 rtop vss 10f
-* n-well of the input pair on the tail, as drawn: 79 x 111 um with its tap ring, 0.092 fF/um2 and
-* 0.58 fF/um from the PNP's cjc, 1.0 pF at zero bias and about 0.7 pF at the tail's 2.3 V
-cw5 tail vss 700f
 .ends storb_loops

@@ -18,11 +18,10 @@ xr1b r1a r1b vss sky130_fd_pr__res_high_po_0p69 l=27.5
 xr1c r1b r1c vss sky130_fd_pr__res_high_po_0p69 l=27.5
 xr1d r1c b1 vss sky130_fd_pr__res_high_po_0p69 l=27.5
 
-* base resistor of Q1, R1*(R2+Rtrim)/(R1+R2+Rtrim), cancels IB2*(R2+Rtrim)
+* base resistor of Q1: with Q2's emitter shunted by rx its base current no longer matches Q1's, and
+* this value is the one that keeps the zero-TC voltage still when the PNPs' beta moves between corners
 xrba b1 rba vss sky130_fd_pr__res_high_po_0p69 l=27.5
-xrbb rba rbb vss sky130_fd_pr__res_high_po_0p69 l=27.5
-xrbc rbb rbc vss sky130_fd_pr__res_high_po_0p69 l=27.5
-xrbd rbc bq1 vss sky130_fd_pr__res_high_po_0p69 l=13
+xrbd rba bq1 vss sky130_fd_pr__res_high_po_0p69 l=13
 
 * R4 and R3 scale VBE3 by R3/(R3+R4) = 0.974 so that V0 lands near 1.200 V
 xr4a b1 r4a vss sky130_fd_pr__res_high_po_0p69 l=27.5
@@ -42,6 +41,33 @@ xr3j r3i r3j vss sky130_fd_pr__res_high_po_0p69 l=330
 xr3k r3j r3k vss sky130_fd_pr__res_high_po_0p69 l=330
 xr3l r3k r3l vss sky130_fd_pr__res_high_po_0p69 l=330
 xr3m r3l vss vss sky130_fd_pr__res_high_po_0p69 l=330
+
+* curvature: rx across Q2's emitter and base takes VEB2/rx, about 0.16 uA, from Q2's emitter current
+* and returns it into B2. Q2 then runs at a current that falls faster than Q1's when cold, so dVBE
+* gains a convex term, and the current taken out of R2 adds another; see the design notes
+xrx1 e2 rx1 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx2 rx1 rx2 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx3 rx2 rx3 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx4 rx3 rx4 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx5 rx4 rx5 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx6 rx5 rx6 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx7 rx6 rx7 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx8 rx7 rx8 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx9 rx8 rx9 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx10 rx9 rx10 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx11 rx10 rx11 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx12 rx11 rx12 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx13 rx12 rx13 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx14 rx13 rx14 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx15 rx14 rx15 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx16 rx15 rx16 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx17 rx16 rx17 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx18 rx17 rx18 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx19 rx18 rx19 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx20 rx19 rx20 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx21 rx20 rx21 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx22 rx21 rx22 vss sky130_fd_pr__res_high_po_0p69 l=330
+xrx23 rx22 b2 vss sky130_fd_pr__res_high_po_0p69 l=330
 
 * Q3, diode below B1
 xq3 vss vss eq3 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -84,6 +110,13 @@ xq2_29 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_30 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_31 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_32 vss b2 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* collector-base leakage on Q1's base behind rb, to balance Q2's own at the hot end; emitter on base
+xql_1 vss bq1 bq1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xql_2 vss bq1 bq1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xql_3 vss bq1 bq1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xql_4 vss bq1 bq1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xql_5 vss bq1 bq1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * input pair, four 45/10 units a side in common centroid, 1800 um2 a side for 0.4 mV sigma;
 * the long channel keeps its output conductance, and so the systematic offset's drift, low; well on the tail
