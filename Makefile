@@ -30,13 +30,14 @@ sim-pex: layout
 	@$(SIGNOFF) sim signoff/storb.toml startup core psrr noise --corner $(CORNER) --at temp=$(TEMP) --samples 0 \
 		| tee build/sim-pex.log; grep -q '^Not a sign-off' build/sim-pex.log && ! grep -q 'not measured' build/sim-pex.log
 
-# every bench at the sign-off corners, then the shortest benches at the crossings
+# every bench at the sign-off corners, then every bench but noise at the crossings, the model among them
+CORNER_JOBS ?= 4
 corners: layout
 	@mkdir -p build/corners
-	-$(SIGNOFF) sim signoff/storb.toml startup line psrr stab noise core trim --corner $(SIGNOFF_CORNERS) --samples 0 \
-		--out build/corners/signoff > build/corners/signoff.log 2>&1
-	-$(SIGNOFF) sim sweeps/crossings.toml startup line psrr stab --corner $(CROSSINGS) --samples 0 \
-		--out build/corners/crossings > build/corners/crossings.log 2>&1
+	-$(SIGNOFF) sim signoff/storb.toml startup line psrr stab noise core trim model --corner $(SIGNOFF_CORNERS) --samples 0 \
+		-j $(CORNER_JOBS) --out build/corners/signoff > build/corners/signoff.log 2>&1
+	-$(SIGNOFF) sim sweeps/crossings.toml startup line psrr stab core trim model --corner $(CROSSINGS) --samples 0 \
+		-j $(CORNER_JOBS) --out build/corners/crossings > build/corners/crossings.log 2>&1
 	$(PYTHON) tools/corner_table.py build/corners/signoff/spec/values.csv --corners $(SIGNOFF_CORNERS) > build/corners/signoff.md
 	$(PYTHON) tools/corner_table.py build/corners/crossings/spec/values.csv --corners $(CROSSINGS) > build/corners/crossings.md
 	@grep -h 'not measured\|missed' build/corners/signoff.log build/corners/crossings.log || true

@@ -43,10 +43,10 @@ BLOCK_GAP = 3.0
 
 # resistor arrays, bars from left to right; D is a dummy with both ends on the guard ring
 RESISTOR_ARRAYS = (
-    dict(length=330, bars=("D " + "R3 " * 13 + "RX " * 23 + "D").split()),
-    dict(length=27.5, bars="D R4 R1 R4 R1 RB R4 R1 R4 R1 D".split()),
-    dict(length=13, bars="D RBT D".split()),
-    dict(length=83, bars="D R2 R2 R2 R2 R2 R2 R2 R2 R2 D".split()),
+    dict(length=330, bars=("D " + "RX " * 23 + "D").split()),
+    dict(length=25.2, bars="D R1 R1 R4 RB R1 R1 D".split()),
+    dict(length=4, bars="D RBT D".split()),
+    dict(length=87.3, bars="D R2 R2 R2 R2 R2 R2 R2 R2 R2 D".split()),
 )
 
 # series chains, units taken in the order of the bars: group, first net, last net
@@ -56,21 +56,20 @@ CHAINS = (
     ("RB", "b1", "rbt"),
     ("RBT", "rbt", "bq1"),
     ("R4", "b1", "eq3"),
-    ("R3", "b1", "vss"),
     ("RX", "e2", "b2"),
 )
 
 # Q1 at the centre of Q2 and a ring of dummies; Q3 takes one place in the ring, and the units L
 # with emitter and base on Q1's base balance Q2's collector-base leakage
 PNP_ROWS = (
-    "D D D D D D D D",
-    "D Q2 Q2 Q2 Q2 Q2 Q2 D",
-    "D Q2 Q2 Q2 Q2 Q2 Q2 D",
-    "D Q2 Q2 Q1 Q1 Q2 Q2 Q3",
-    "D Q2 Q2 Q1 Q1 Q2 Q2 D",
-    "D Q2 Q2 Q2 Q2 Q2 Q2 D",
-    "D Q2 Q2 Q2 Q2 Q2 Q2 D",
-    "D L L L L L D D",
+    "D L L L L L L D",
+    "L Q2 Q2 Q2 Q2 Q2 Q2 L",
+    "L Q2 Q2 Q2 Q2 Q2 Q2 L",
+    "L Q2 Q2 Q1 Q1 Q2 Q2 Q3",
+    "L Q2 Q2 Q1 Q1 Q2 Q2 L",
+    "L Q2 Q2 Q2 Q2 Q2 Q2 L",
+    "L Q2 Q2 Q2 Q2 Q2 Q2 L",
+    "D L L L L L L L",
 )
 PNP_NETS = {"Q1": ("e1", "bq1"), "Q2": ("e2", "b2"), "Q3": ("eq3", "vss"), "L": ("bq1", "bq1")}
 # height of the emitter's own met1 in the kit's cell
