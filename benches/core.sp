@@ -4,17 +4,52 @@ STORB core over temperature: zero-TC voltage and box at the K that gives 1.200 V
 
 .include benches/drive.spice
 
-* VREF moves linearly with the ladder, so the sweeps at codes 0 and 255 span every K
+* guided start as in drive.spice, then node sets refreshed from each point
+.param guide_pg={vdd-1.2} guide_gate=2.3 guide_vref=1.2 guide_sense={vdd} guide_e1=1.3 guide_e2=1.3
++ guide_tail={vdd-0.6} guide_rtop=1.15
+.param seed_pg={guide_pg} seed_gate={guide_gate} seed_vref={guide_vref} seed_sense={guide_sense}
++ seed_e1={guide_e1} seed_e2={guide_e2} seed_tail={guide_tail} seed_rtop={guide_rtop}
+.nodeset v(xdut.pg)={seed_pg} v(xdut.xloops.gate)={seed_gate} v(vref)={seed_vref} v(xdut.xloops.sense)={seed_sense}
++ v(xdut.xloops.e1)={seed_e1} v(xdut.xloops.e2)={seed_e2} v(xdut.xloops.tail)={seed_tail} v(xdut.xloops.rtop)={seed_rtop}
+
+* VREF moves linearly with the ladder, so the sweeps at codes 0 and 255 span every K.
+* Every temperature is its own operating point, seeded from its neighbour on the way out from 27 C.
+* A DC sweep over temperature restarts each point from the fixed node sets above, and at fs, 3.6 V
+* that start reached a railed solution from 71 C while the circuit was live. Old plots are
+* destroyed because every one kept slows the next reset down.
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
+set filetype=ascii
 foreach c 0 255
   alterparam code = $c
-  reset
-  save v(vref) v(vdda) v(tk) v(xdut.xloops.xcore.b1) v(xdut.xloops.xcore.b2) v(xdut.xloops.gate)
-  dc temp -40 125 1
-  wrdata core_code_{$c}.txt v(vref) v(vdda) v(tk) v(xdut.xloops.xcore.b1) v(xdut.xloops.xcore.b2) v(xdut.xloops.gate)
+  unset appendwrite
+  foreach step 1 -1
+    foreach node pg gate vref sense e1 e2 tail rtop
+      alterparam seed_$node = {guide_$node}
+    end
+    reset
+    set t = 27
+    while $t >= -40 & $t <= 125
+      set temp = $t
+      op
+      if $step > 0 | $t <> 27
+        write core_code_{$c}.raw v(vref) v(vdda) v(tk) v(xdut.xloops.xcore.b1) v(xdut.xloops.xcore.b2) v(xdut.xloops.gate) v(xdut.xloops.e1) v(xdut.xloops.e2)
+        set appendwrite
+      end
+      let seed = v(xdut.pg)
+      alterparam seed_pg = $&seed
+      let seed = v(vref)
+      alterparam seed_vref = $&seed
+      foreach node gate sense e1 e2 tail rtop
+        let seed = v(xdut.xloops.$node)
+        alterparam seed_$node = $&seed
+      end
+      destroy all
+      reset
+      let next = $t + $step
+      set t = $&next
+    end
+  end
 end
 .endc
 .end

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from storb import live, measure, noise, vectors
+from storb import live, measure, noise, reference, vectors
 
 CODES = (0, 127, 128, 255)
 AGREEMENT_CODES = (0, 128, 255)
@@ -254,13 +254,14 @@ def noise_figures(folder):
 # core over temperature
 
 CORE_CODES = (0, 255)
+CORE_TEMPS = tuple(range(-40, 126))
 CORE_TARGET_V = 1.2
 
 
 def core(folder):
     sweeps = {}
     for code in CORE_CODES:
-        sweep = vectors.read_wrdata(folder / f"core_code_{code}.txt", live_names())
+        sweep = reference.read_points(folder / f"core_code_{code}.raw", live_names(), CORE_TEMPS)
         state = labelled(f"code {code}", live.check_vectors, sweep, LOOPS, live.expected_vref(code))
         print(f"code {code}: {state}")
         sweeps[code] = sweep

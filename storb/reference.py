@@ -1,6 +1,9 @@
 """The whole reference trimmed as a tester trims it."""
+import math
 from pathlib import Path
 from typing import NamedTuple
+
+import numpy as np
 
 from storb import live, spice, trim, vectors
 
@@ -12,6 +15,81 @@ NODES = " ".join(live.node_names(LOOPS).values())
 
 # the reading is taken at code 128 and the trimmed part is aimed at 1.200 V, so both windows sit there
 TARGET_V = 1.200
+
+# node sets of the guided start in benches/drive.spice, by the name of their seed
+GUIDES = {
+    "pg": ("xdut.pg", "{vdd-1.2}"),
+    "gate": (f"{LOOPS}.gate", "2.3"),
+    "vref": ("vref", "1.2"),
+    "sense": (f"{LOOPS}.sense", "{vdd}"),
+    "e1": (f"{LOOPS}.e1", "1.3"),
+    "e2": (f"{LOOPS}.e2", "1.3"),
+    "tail": (f"{LOOPS}.tail", "{vdd-0.6}"),
+    "rtop": (f"{LOOPS}.rtop", "1.15"),
+}
+
+
+def seed_cards():
+    """Node sets that start as drive.spice's and that the control section can refresh; they follow
+    drive.spice in a deck, so they replace its own."""
+    return "\n".join([
+        ".param " + " ".join(f"guide_{name}={value}" for name, (_, value) in GUIDES.items()),
+        ".param " + " ".join(f"seed_{name}={{guide_{name}}}" for name in GUIDES),
+        ".nodeset " + " ".join(f"v({node})={{seed_{name}}}" for name, (node, _) in GUIDES.items()),
+    ])
+
+
+def seeded_sweep(temps, start_c, write_start, write_point):
+    """Control lines for an operating point at start_c and at every temperature of temps, each seeded from
+    its neighbour on the way out from start_c: a guided start, the points above, then a guided start again
+    and the points below. A DC sweep over temperature restarts every point from the fixed node sets and
+    can land on a railed solution while the circuit is live."""
+    guide = ["foreach node " + " ".join(GUIDES), "alterparam seed_$node = {guide_$node}", "end", "reset"]
+    refresh = []
+    for name, (node, _) in GUIDES.items():
+        refresh += [f"let seed = v({node})", f"alterparam seed_{name} = $&seed"]
+    above = [temp for temp in temps if temp > start_c]
+    below = [temp for temp in reversed(temps) if temp < start_c]
+    lines = ["unset appendwrite"]
+    for leg, first in ((above, True), (below, False)):
+        lines += guide
+        lines += [f"foreach t {start_c} {' '.join(str(temp) for temp in leg)}", "set temp = $t", "op"]
+        if first:
+            lines += [f"if $t = {start_c}", write_start, "else", write_point, "set appendwrite", "end"]
+        else:
+            lines += [f"if $t <> {start_c}", write_point, "set appendwrite", "end"]
+        lines += refresh + ["destroy all", "reset", "end"]
+    return "\n".join(lines)
+
+
+def read_points(path, names, temps):
+    """Operating points written as one plot each, in any order, as vectors over temperature (v(tk))
+    sorted by it. Every temperature of temps must appear exactly once."""
+    names = list(dict.fromkeys([*names, "v(tk)"]))
+    rows = []
+    for index, plot in enumerate(vectors.read_raw(path), 1):
+        missing = [name for name in names if name not in plot]
+        if missing:
+            raise vectors.VectorError(f"{path}, plot {index}: no vector {', '.join(missing)}")
+        if any(len(plot[name]) != 1 for name in names):
+            raise vectors.VectorError(f"{path}, plot {index}: not a single operating point")
+        rows.append([float(np.real(plot[name][0])) for name in names])
+    temp_column = names.index("v(tk)")
+    rows.sort(key=lambda row: row[temp_column])
+    found = [row[temp_column] for row in rows]
+    wanted = sorted(float(temp) for temp in temps)
+    if len(found) != len(wanted) or any(not math.isclose(a, b, abs_tol=1e-6) for a, b in zip(found, wanted)):
+        raise vectors.VectorError(f"{path}: points at {found}, expected one at each of {wanted}")
+    table = np.array(rows)
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def write_table(path, columns):
+    """Vectors of equal length as a table in the layout of ngspice's wrdata with vector names."""
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    lines = [" ".join(names)] + [" ".join(f"{float(value): .10e}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 class TrimmedPart(NamedTuple):
@@ -28,6 +106,7 @@ def deck(title, body, code, env):
         title,
         spice.netlist_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]),
         spice.bench_text("benches/drive.spice"),
+        seed_cards(),
         ".control",
         "set filetype=ascii",
         "set wr_singlescale",
@@ -58,18 +137,17 @@ def trimmed_part(env, folder, prefix="trim"):
     constants = trim.load_constants(trim.DEFAULT_CONSTANTS)
     result = trim.choose_code(reading, table, constants)
 
-    # the trim temperature is off the sweep's grid, so its point comes from its own operating point
+    # the trim temperature is off the sweep's grid, so its point is written apart
     start, stop, step = SWEEP
-    body = (f"dc temp {start} {stop} {step}\nwrdata {prefix}_sweep.txt {NODES}\n"
-            f"set temp = {TRIM_TEMP_C}\nop\nwrite {prefix}_point.raw {NODES}\n")
+    temps = list(range(start, stop + 1, step))
+    body = seeded_sweep(temps, TRIM_TEMP_C, f"write {prefix}_point.raw {NODES}", f"write {prefix}_sweep.raw {NODES}")
     spice.run(deck("STORB trimmed VREF over temperature", body, result.code, env), folder, f"{prefix}_sweep")
-    sweep = vectors.read_wrdata(folder / f"{prefix}_sweep.txt")
+    sweep = read_points(folder / f"{prefix}_sweep.raw", live.node_names(LOOPS).values(), temps)
     checks.append(("trimmed part over temperature", live.check_vectors(sweep, LOOPS, TARGET_V)))
+    # the datasheet's plot reads the sweep as a table
+    write_table(folder / f"{prefix}_sweep.txt", sweep)
     point = vectors.read_raw_plot(folder / f"{prefix}_point.raw")
     checks.append((f"trimmed part at {TRIM_TEMP_C} C", live.check_vectors(point, LOOPS, TARGET_V)))
-    temps, volts = sweep["v(tk)"], sweep["v(vref)"]
-    if len(temps) != (stop - start) // step + 1:
-        raise spice.SimulationError(f"temperature sweep has {len(temps)} points")
     at_trim = float(point["v(vref)"][0])
-    return TrimmedPart(reading, result, [round(float(temp), 6) for temp in temps] + [float(TRIM_TEMP_C)],
-                       [float(volt) for volt in volts] + [at_trim], at_trim, checks)
+    return TrimmedPart(reading, result, [round(float(temp), 6) for temp in sweep["v(tk)"]] + [float(TRIM_TEMP_C)],
+                       [float(volt) for volt in sweep["v(vref)"]] + [at_trim], at_trim, checks)

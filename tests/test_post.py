@@ -162,15 +162,25 @@ def test_startup_bad_file_fails(tmp_path, monkeypatch, capsys, fault):
     assert status == 1 and not figures
 
 
-# core: the family of the zero-TC test, written as two temperature sweeps
+# core: the family of the zero-TC test, written as operating points in the deck's order (27 C up, then down)
 
-def core_folder(folder):
-    temps = np.arange(-40, 126, 1.0)
-    for code, (a, b) in {0: (1.15, -2e-4), 255: (1.27, 3e-4)}.items():
-        vref = a + b * (temps - 42)
-        vectors = {"temp-sweep": temps, **live_nodes("xdut.xloops", vref), "v(tk)": temps}
-        vectors["v(xdut.xloops.xcore.b2)"] = NODES["b1"] + 1.05 * 8.617333e-5 * (temps + 273.15) * math.log(8)
-        (folder / f"core_code_{code}.txt").write_text(wrdata_text(vectors))
+CORE_ORDER = list(range(27, 126)) + list(range(26, -41, -1))
+OFFSETS_MV = {0: lambda temp: 0.9 - 0.01 * (temp - 27), 255: lambda temp: -0.4}
+
+
+def core_point(code, temp):
+    a, b = {0: (1.15, -2e-4), 255: (1.27, 3e-4)}[code]
+    vectors = {**live_nodes("xdut.xloops", a + b * (temp - 42)), "v(tk)": float(temp)}
+    vectors["v(xdut.xloops.xcore.b2)"] = NODES["b1"] + 1.05 * 8.617333e-5 * (temp + 273.15) * math.log(8)
+    offset = OFFSETS_MV[code](temp) * 1e-3
+    vectors["v(xdut.xloops.e1)"] = 1.1 + offset / 2
+    vectors["v(xdut.xloops.e2)"] = 1.1 - offset / 2
+    return raw_text({name: np.array([value]) for name, value in vectors.items()})
+
+
+def core_folder(folder, order=CORE_ORDER):
+    for code in post.CORE_CODES:
+        (folder / f"core_code_{code}.raw").write_text("".join(core_point(code, temp) for temp in order))
     return folder
 
 
@@ -181,6 +191,25 @@ def test_core_known_answer(tmp_path, monkeypatch, capsys):
     box_mv = abs(-2e-4 + 5e-4 * 0.047 / 0.1125) * 165 * 1000
     assert figures["core_box_mv"] == pytest.approx(box_mv, rel=1e-6)
     assert figures["core_tc_ppm"] == pytest.approx(box_mv / (1.2 * 165) * 1000, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [CORE_ORDER[:-1], CORE_ORDER + [60], CORE_ORDER[:-1] + [60]])
+def test_core_missing_or_repeated_point_fails(tmp_path, monkeypatch, capsys, order):
+    status, figures, err = run_post(core_folder(tmp_path, order), "core", monkeypatch, capsys)
+    assert status == 1 and not figures
+
+
+def test_core_dead_point_prints_no_figures(tmp_path, monkeypatch, capsys):
+    core_folder(tmp_path)
+    path = tmp_path / "core_code_0.raw"
+    plots = path.read_text().split("Title:")
+    # the point at 80 C railed: VREF far off its window
+    plots[CORE_ORDER.index(80) + 1] = core_point(0, 80).replace("Title:", "", 1).replace(
+        f"{1.15 - 2e-4 * 38:.15e}", f"{2.17:.15e}")
+    path.write_text("Title:".join(plots))
+    status, figures, out = run_post(tmp_path, "core", monkeypatch, capsys, stream="out")
+    assert status == 0 and not figures
+    assert "not live" in out
 
 
 @pytest.mark.parametrize("bench", sorted(post.BENCHES))
