@@ -251,3 +251,27 @@ def saturation_margin(vds, vdsat):
     if not np.all(np.isfinite(vds)) or not np.all(np.isfinite(vdsat)):
         raise ValueError("VDS or VDSsat is not finite")
     return float(np.min(np.abs(vds) - np.abs(vdsat)))
+
+
+class Offset(NamedTuple):
+    worst_v: float
+    worst_c: float
+    at_v: float
+
+
+def input_offset(temps_c, first, second, at_c=27):
+    """Offset first - second of a differential input over a temperature sweep: the signed value of
+    largest size with its temperature, and the signed value at at_c."""
+    try:
+        first = np.asarray(first, dtype=float)
+        second = np.asarray(second, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("an input is not a sequence of numbers") from None
+    temps, first = _series(temps_c, first)
+    _, second = _series(temps, second)
+    here = np.flatnonzero(np.abs(temps - at_c) < 1e-9)
+    if here.size != 1:
+        raise ValueError(f"the sweep has no point at {at_c} C")
+    offset = first - second
+    worst = int(np.argmax(np.abs(offset)))
+    return Offset(float(offset[worst]), float(temps[worst]), float(offset[here[0]]))

@@ -256,22 +256,29 @@ def noise_figures(folder):
 CORE_CODES = (0, 255)
 CORE_TEMPS = tuple(range(-40, 126))
 CORE_TARGET_V = 1.2
+OFFSET_CODE = 0
+OFFSET_AT_C = 27
+INPUTS = (f"v({LOOPS}.e1)", f"v({LOOPS}.e2)")
 
 
 def core(folder):
-    sweeps = {}
+    sweeps, offsets = {}, {}
     for code in CORE_CODES:
-        sweep = reference.read_points(folder / f"core_code_{code}.raw", live_names(), CORE_TEMPS)
+        sweep = reference.read_points(folder / f"core_code_{code}.raw", live_names() + list(INPUTS), CORE_TEMPS)
         state = labelled(f"code {code}", live.check_vectors, sweep, LOOPS, live.expected_vref(code))
         print(f"code {code}: {state}")
         sweeps[code] = sweep
+        offsets[code] = measure.input_offset(sweep["v(tk)"], *(sweep[name] for name in INPUTS), OFFSET_AT_C)
+        print(f"code {code}: largest e1 - e2 {offsets[code].worst_v * 1e3:.4f} mV at {offsets[code].worst_c:g} C")
     temps = sweeps[CORE_CODES[0]]["v(tk)"]
     if not (sweeps[CORE_CODES[1]]["v(tk)"] == temps).all():
         raise PostError("the two codes were swept over other temperatures")
     v0, box = measure.zero_tc(temps, sweeps[CORE_CODES[0]]["v(vref)"], sweeps[CORE_CODES[1]]["v(vref)"],
                               CORE_TARGET_V)
     span = float(temps.max() - temps.min())
-    return {"v0_v": v0, "core_box_mv": box * 1000, "core_tc_ppm": box / (CORE_TARGET_V * span) * 1e6}
+    _, largest = measure.worst({code: abs(found.worst_v) for code, found in offsets.items()}, "max")
+    return {"v0_v": v0, "core_box_mv": box * 1000, "core_tc_ppm": box / (CORE_TARGET_V * span) * 1e6,
+            "amp_offset_mv": largest * 1000, "amp_offset_27c_mv": offsets[OFFSET_CODE].at_v * 1000}
 
 
 BENCHES = {"startup": startup, "line": line, "psrr": psrr, "stab": stab, "noise": noise_figures, "core": core}

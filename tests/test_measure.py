@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from storb.measure import (box_tc_ppm, from_start, largest_difference, loop_margins, psrr_db, saturation_margin, settling_time, spread,
-                           tian_loop_gain, window_average, worst, zero_tc)
+from storb.measure import (box_tc_ppm, from_start, input_offset, largest_difference, loop_margins, psrr_db,
+                           saturation_margin, settling_time, spread, tian_loop_gain, window_average, worst, zero_tc)
 from storb.vectors import read_wrdata
 
 
@@ -443,3 +443,50 @@ def test_largest_difference_keeps_sign_and_point(ours, theirs, expected):
 def test_largest_difference_rejects(ours, theirs):
     with pytest.raises(ValueError):
         largest_difference(ours, theirs)
+
+
+# input offset of the amplifier
+
+def inputs(offset_mv):
+    """e1 and e2 over temperature around a common level that moves, with e1 - e2 = offset_mv(T)."""
+    common = 1.1 - 2e-3 * (TEMPS - 27)
+    offset = np.array([offset_mv(temp) for temp in TEMPS]) * 1e-3
+    return common + offset / 2, common - offset / 2
+
+
+def test_input_offset_of_a_ramp():
+    # 0.9 mV at 27 C, falling 10 uV/C: -0.08 mV at 125 C and 1.57 mV at -40 C
+    e1, e2 = inputs(lambda temp: 0.9 - 0.01 * (temp - 27))
+    found = input_offset(TEMPS, e1, e2)
+    assert found.at_v == pytest.approx(0.9e-3, abs=1e-12)
+    assert found.worst_v == pytest.approx(1.57e-3, abs=1e-12)
+    assert found.worst_c == -40
+    swapped = input_offset(TEMPS, e2, e1)
+    assert swapped.at_v == pytest.approx(-0.9e-3, abs=1e-12) and swapped.worst_v == pytest.approx(-1.57e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("cold_mv, hot_mv, worst_mv, worst_c", [
+    (1.2, -1.8, -1.8, 125),
+    (-1.8, 1.2, -1.8, -40),
+    (-1.2, 1.8, 1.8, 125),
+    (1.8, -1.2, 1.8, -40),
+])
+def test_input_offset_worst_is_the_largest_size_in_either_order(cold_mv, hot_mv, worst_mv, worst_c):
+    found = input_offset(TEMPS, *inputs(lambda temp: cold_mv if temp == -40 else hot_mv if temp == 125 else 0.3))
+    assert found.worst_v == pytest.approx(worst_mv * 1e-3, abs=1e-12) and found.worst_c == worst_c
+    assert found.at_v == pytest.approx(0.3e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("temps, first, second", [
+    (TEMPS, inputs(lambda temp: 0.5)[0], inputs(lambda temp: 0.5)[1][:-1]),
+    (TEMPS, inputs(lambda temp: 0.5)[0], []),
+    (TEMPS, np.where(TEMPS == 60, np.nan, 1.1), np.full(len(TEMPS), 1.1)),
+    (TEMPS, ["1.1"] * 165 + ["e1"], np.full(len(TEMPS), 1.1)),
+    (TEMPS, None, np.full(len(TEMPS), 1.1)),
+    (TEMPS[TEMPS != 27], np.full(165, 1.1), np.full(165, 1.1)),
+    ([27.0], [1.1], [1.1]),
+    (TEMPS[::-1], np.full(166, 1.1), np.full(166, 1.1)),
+])
+def test_input_offset_rejects_bad_input(temps, first, second):
+    with pytest.raises(ValueError):
+        input_offset(temps, first, second)

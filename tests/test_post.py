@@ -162,7 +162,8 @@ def test_startup_bad_file_fails(tmp_path, monkeypatch, capsys, fault):
     assert status == 1 and not figures
 
 
-# core: the family of the zero-TC test, written as operating points in the deck's order (27 C up, then down)
+# core: the family of the zero-TC test, written as operating points in the deck's order (27 C up, then down),
+# with an input offset of 0.9 mV at 27 C falling 10 uV/C at code 0 and a constant -0.4 mV at code 255
 
 CORE_ORDER = list(range(27, 126)) + list(range(26, -41, -1))
 OFFSETS_MV = {0: lambda temp: 0.9 - 0.01 * (temp - 27), 255: lambda temp: -0.4}
@@ -191,12 +192,31 @@ def test_core_known_answer(tmp_path, monkeypatch, capsys):
     box_mv = abs(-2e-4 + 5e-4 * 0.047 / 0.1125) * 165 * 1000
     assert figures["core_box_mv"] == pytest.approx(box_mv, rel=1e-6)
     assert figures["core_tc_ppm"] == pytest.approx(box_mv / (1.2 * 165) * 1000, rel=1e-6)
+    assert figures["amp_offset_mv"] == pytest.approx(1.57, abs=1e-6)
+    assert figures["amp_offset_27c_mv"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_core_offset_worst_at_the_other_code(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(OFFSETS_MV, 255, lambda temp: -2.5 if temp == 80 else -0.4)
+    status, figures, err = run_post(core_folder(tmp_path), "core", monkeypatch, capsys)
+    assert status == 0, err
+    assert figures["amp_offset_mv"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["amp_offset_27c_mv"] == pytest.approx(0.9, abs=1e-6)
 
 
 @pytest.mark.parametrize("order", [CORE_ORDER[:-1], CORE_ORDER + [60], CORE_ORDER[:-1] + [60]])
 def test_core_missing_or_repeated_point_fails(tmp_path, monkeypatch, capsys, order):
     status, figures, err = run_post(core_folder(tmp_path, order), "core", monkeypatch, capsys)
     assert status == 1 and not figures
+
+
+def test_core_without_inputs_fails(tmp_path, monkeypatch, capsys):
+    core_folder(tmp_path)
+    path = tmp_path / "core_code_255.raw"
+    path.write_text(path.read_text().replace("v(xdut.xloops.e2)", "v(xdut.xloops.e3)"))
+    status, figures, err = run_post(tmp_path, "core", monkeypatch, capsys)
+    assert status == 1 and not figures
+    assert "e2" in err
 
 
 def test_core_dead_point_prints_no_figures(tmp_path, monkeypatch, capsys):
