@@ -154,6 +154,18 @@ def latched_code(points, vddd):
     return code
 
 
+def agreement_mv(errors):
+    """Largest size of VREF less the model's value over the readings, in mV. A reading that equals the
+    model exactly was not simulated against it, so it fails rather than passing as perfect agreement."""
+    if not isinstance(errors, dict):
+        raise ValueError("no readings to compare")
+    _, worst = measure.largest_difference(errors, dict.fromkeys(errors, 0.0))
+    exact = [label for label, error in errors.items() if error == 0]
+    if exact:
+        raise ValueError(f"VREF {', '.join(exact)} equals the model's value exactly")
+    return abs(worst) * 1e3
+
+
 def main():
     env = spice.signoff_env()
     folder = Path(env["SIGNOFF_DIR"])
@@ -188,8 +200,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value}")
-    _, worst = measure.largest_difference(errors, dict.fromkeys(errors, 0.0))
-    print(f"err_mv = {abs(worst) * 1e3:.4f}")
+    print(f"err_mv = {agreement_mv(errors):.6g}")
 
 
 if __name__ == "__main__":

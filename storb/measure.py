@@ -105,6 +105,9 @@ def largest_difference(ours, theirs):
     for name, curve in (("first curve", ours), ("second curve", theirs)):
         if not isinstance(curve, Mapping) or not curve:
             raise ValueError(f"{name} has no points")
+        for point, value in curve.items():
+            if not _is_real(value) or not math.isfinite(value):
+                raise ValueError(f"{name} at {point} is {value!r}, not a finite number")
     if set(ours) != set(theirs):
         raise ValueError(f"curves on different points: {sorted(set(ours) ^ set(theirs))}")
     differences = {point: ours[point] - theirs[point] for point in ours}

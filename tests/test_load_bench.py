@@ -78,3 +78,26 @@ def test_missing_wave_fails(tmp_path):
     load = bench()
     with pytest.raises(ValueError):
         load.vectors.read_wrdata(tmp_path / "load_wave.txt", list(load.WAVE.values()))
+
+
+@pytest.mark.parametrize("errors, expected_mv", [
+    ({"before": 22e-6, "after": -3.4e-6}, 0.022),
+    ({"before": -3.4e-6, "after": 22e-6}, 0.022),
+    ({"before": 3.4e-6, "after": -0.27e-3}, 0.27),
+    ({"before": -0.27e-3, "after": 3.4e-6}, 0.27),
+])
+def test_agreement_is_the_largest_size_in_mv(errors, expected_mv):
+    assert bench().agreement_mv(errors) == pytest.approx(expected_mv, rel=1e-12)
+
+
+@pytest.mark.parametrize("errors", [
+    {"before": 0.0, "after": 0.0},
+    {"before": 22e-6, "after": 0.0},
+    {},
+    {"before": float("nan"), "after": 1e-6},
+    {"before": "0.02", "after": 1e-6},
+    None,
+])
+def test_agreement_rejects_exact_missing_or_garbled_errors(errors):
+    with pytest.raises(ValueError):
+        bench().agreement_mv(errors)

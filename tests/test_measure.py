@@ -438,6 +438,8 @@ def test_largest_difference_keeps_sign_and_point(ours, theirs, expected):
     ({27: 1.2}, {}),
     ({27: 1.2, 125: 1.19}, {27: 1.2}),
     ({27: 1.2}, {27: float("nan")}),
+    ({27: "1.2"}, {27: 1.2}),
+    ({27: 1.2}, {27: None}),
     ([1.2], [1.2]),
 ])
 def test_largest_difference_rejects(ours, theirs):
