@@ -264,19 +264,21 @@ Start-up at sf_cold takes 20.6 µs against 20 µs and is listed in `signoff/pend
 
 ## Use
 
-A fresh machine needs the tools below, all found on `PATH` or under `PDK_ROOT`, and the Python packages of `requirements.txt`, which `make deps` installs.
+A fresh machine needs the tools below on `PATH`, the kit under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME` and the Python packages of `requirements.txt`, which `make deps` installs. `.ci/run` prints the version of every tool and package before the tests, and stops when one of them fails or names no version. The versions below are those that its commands reported on the project's machine on 2026-12-25.
 
-| tool | use |
-|---|---|
-| `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
-| ngspice 45 | every bench |
-| SKY130 (`sky130A` under `PDK_ROOT`) | device models, the PNP's layout and Magic's technology |
-| Magic 8.3 | the device generators of the layout |
-| KLayout | the layout picture |
-| Icarus Verilog 12 | the trim register's testbench |
-| Verilator and ngspice's `vlnggen` | the register's model for d_cosim in the load bench |
-| OpenROAD flow scripts (`FLOW_HOME`), with Yosys and OpenROAD | the register's flow on sky130hd |
-| Python 3.11 with pytest, gdstk, numpy and matplotlib (`requirements.txt`) | trim procedure, model, measurement code, layout script, datasheet and their tests |
+| tool | version | use |
+|---|---|---|
+| `signoff` | 1.6c | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
+| ngspice | 45 | every bench |
+| SKY130 (`sky130A` under `PDK_ROOT`) | | device models, the PNP's layout and Magic's technology |
+| Magic | 8.3.629 | the device generators of the layout |
+| KLayout | 0.30.8 | the layout picture |
+| Icarus Verilog | 13.0 | the trim register's testbench |
+| Verilator | 5.046 | the register's model for d_cosim in the load bench, built by ngspice's own script `vlnggen` (run as `ngspice vlnggen`, not found on `PATH`) |
+| Yosys | 0.69+post | synthesis in the register's flow on sky130hd |
+| OpenROAD | 26Q2 | place, route and timing in the register's flow |
+| Python | 3.11.7 | trim procedure, model, measurement code, layout script, datasheet and their tests |
+| pytest, gdstk, numpy, matplotlib | 9.0.2, 1.0.3, 2.4.6, 3.11.2 | the Python packages pinned in `requirements.txt` |
 
 The main commands:
 
