@@ -44,8 +44,18 @@ def main():
           f"offset {point.offset * 1e3:.4f} mV, IB1 {point.ib1 * 1e9:.3f} nA, IB2 {point.ib2 * 1e9:.3f} nA, "
           f"E1/E2 {ratio:.6f}, R1 {r1 / 1e3:.4f} kohm")
     print(f"bar first-order TC: body {body[1] / body[0] * 1e4:.2f} ppm/C, head {end[1] / end[0] * 1e4:.2f} ppm/C")
+    shunt = parameters["shunt"]["gx"]
+    if shunt[0] > 0:
+        print(f"rx at 27 C {1 / shunt[0] / 1e6:.4f} Mohm, first-order TC {-shunt[1] / shunt[0] * 1e4:.1f} ppm/C; "
+              f"at 27 C, code 128: Ix {point.ix * 1e9:.2f} nA, IE2 {point.ie2 * 1e6:.4f} uA of "
+              f"{(point.ie2 + point.ix) * 1e6:.4f} uA")
+    units = parameters["units"]
+    print(f"leakage at 125 C: {model.leakage(parameters['leakage']['unit'], 125) * 1e12:.1f} pA a unit, "
+          f"{units['bq1']} units on bq1, {units['b2']} on b2")
     print("fit residuals: " + ", ".join(f"{name} {residuals[name] * 1e6:.3f} uV" for name in
-                                         ("junction.q1", "junction.q2", "junction.q3", "amplifier.offset_v")))
+                                         ("junction.q1", "junction.q2", "junction.q3", "amplifier.offset_v"))
+          + f", shunt.gx {residuals['shunt.gx'] / shunt[0] * 1e6 if shunt[0] else 0:.2f} ppm"
+          + f", leakage.bq1 {residuals['leakage.bq1']:.3f} ln")
 
 if __name__ == "__main__":
     try:

@@ -18,10 +18,12 @@ be1 0 e1 i = v(emit) * v(level) * 1u * (temper + 273.15) / 300.15
 be2 0 e2 i = v(emit) * v(level) * 1u * (temper + 273.15) / 300.15
 xcore rtop e1 e2 vdda vdda vdda 0 storb_core
 * with the emitters off they are held at 0 V, because a floating emitter charged up when hot and
-* let Q1 conduct
+* let Q1 conduct; the ammeters give rx's current and the emitter-base leakage
 .param emitter_hold={emit > 0.5 ? 1e12 : 1k}
-re1 e1 0 {emitter_hold}
-re2 e2 0 {emitter_hold}
+re1 e1 hold1 {emitter_hold}
+vhold1 hold1 0 0
+re2 e2 hold2 {emitter_hold}
+vhold2 hold2 0 0
 
 * guided start of every sweep at its first point, -40 C
 .nodeset v(rtop)={0.65 + 0.45 * level} v(xcore.b2)={0.72 + 0.13 * level} v(xcore.b1)={0.72 + 0.09 * level}

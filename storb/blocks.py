@@ -1,15 +1,17 @@
 """Block fixtures of the model, simulated through the run's own netlist."""
 import math
 import os
+import re
 from pathlib import Path
 
 from storb import model, spice, trim, vectors
 
 STRING_LEVELS = (0.75, 1.0, 1.3)
-STRING_VECTORS = ("v(rtop) v(xcore.b2) v(xcore.b1) v(xcore.bq1) v(xcore.eq3) v(e1) v(e2) v(ladder_top) "
+STRING_VECTORS = ("v(rtop) v(xcore.b2) v(xcore.b1) v(xcore.bq1) v(xcore.eq3) v(e1) v(e2) i(vhold1) i(vhold2) "
+                  "v(ladder_top) "
                   + " ".join(f"v(xtrim.n{stage})" for stage in range(1, model.STAGES))
                   + " v(ladder_bottom) v(bar_short) v(bar_long)")
-STRING_NAMES = ("temp", "rtop", "b2", "b1", "bq1", "eq3", "e1", "e2") + tuple(
+STRING_NAMES = ("temp", "rtop", "b2", "b1", "bq1", "eq3", "e1", "e2", "hold1", "hold2") + tuple(
     f"node{index}" for index in range(model.STAGES + 1)) + ("bar_short", "bar_long")
 
 # the amplifier's offset is smooth in temperature, so its fixture steps 15 C to save run time
@@ -19,6 +21,106 @@ LOOP_VECTORS = "v(e1) v(e2) v(fsrc) v(gate) i(vie1) i(vie2) i(vtail) v(vdda)"
 LOOP_NAMES = ("temp", "e1", "e2", "fsrc", "gate", "ie1", "ie2", "tail", "vdda")
 
 SWEEP = (-40, 125, 5)
+
+
+CORE = "storb_core"
+BAR_MODEL = "sky130_fd_pr__res_high_po_0p69"
+
+
+def _subcircuit(text, name):
+    """Ports and devices of one subcircuit, each device as its name, nodes, model and parameters."""
+    cards = []
+    for line in text.splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    found, ports, devices = None, None, None
+    for card in cards:
+        words = re.sub(r"\s*=\s*", "=", card).split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            if ports is not None:
+                raise ValueError(f"{name} is defined twice")
+            ports, devices = [word.lower() for word in words[2:] if "=" not in word], []
+        elif devices is None:
+            continue
+        elif keyword == ".ends":
+            found, devices = (ports, devices), None
+        elif keyword.startswith("."):
+            raise ValueError(f"{words[0]} inside {name} is not read")
+        else:
+            positional = [word.lower() for word in words[1:] if "=" not in word]
+            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            if not positional or values.get("m", "1") != "1" or values.get("mult", "1") != "1":
+                raise ValueError(f"{words[0]} in {name} is not a plain device card")
+            devices.append((words[0], positional[:-1], positional[-1], values))
+    if found is None:
+        raise ValueError(f"no complete subcircuit {name}")
+    return found
+
+
+def _chain(resistors, taps, start, end):
+    """The one series chain of resistors from start to end whose inner nodes join two resistors and nothing else."""
+    ends = {}
+    for index, (first, second, _) in enumerate(resistors):
+        if first != second:
+            ends.setdefault(first, []).append(index)
+            ends.setdefault(second, []).append(index)
+    found = []
+    for index in ends.get(start, []):
+        node, chain = start, [index]
+        while len(chain) <= len(resistors):
+            first, second, _ = resistors[chain[-1]]
+            node = second if node == first else first
+            if node == end:
+                found.append([resistors[link][2] for link in chain])
+                break
+            onward = [other for other in ends.get(node, []) if other != chain[-1]]
+            if node in taps or len(onward) != 1:
+                break
+            chain.append(onward[0])
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} chains of resistors from {start} to {end} in {CORE}")
+    return found[0]
+
+
+def core_sizes(netlist):
+    """RB's and R1's bars and the PNP units on each leaking base, read from the core's netlist that the
+    fixtures simulate, drawn or extracted."""
+    try:
+        text = Path(netlist).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read the netlist {netlist}: {error}") from None
+    ports, devices = _subcircuit(text, CORE)
+    resistors, taps = [], set(ports)
+    units = {node: 0 for node in model.LEAKING_NODES}
+    for name, nodes, kind, values in devices:
+        # extracted wire capacitance carries no current at DC
+        if name[0] in "cC":
+            continue
+        if "res_" in kind and len(nodes) == 3:
+            resistors.append((nodes[0], nodes[1], (name, kind, values.get("l"))))
+            continue
+        if name[0] in "rR":
+            raise ValueError(f"{name}: a plain resistor in {CORE} is not read")
+        taps.update(nodes)
+        if "pnp" in kind and len(nodes) == 3 and nodes[1] in units:
+            units[nodes[1]] += 1
+
+    # RB and R1 must be the fixture's own bars, so that their ratio follows the bars' body and ends
+    bars = {}
+    for label, start, end in (("rb_um", "b1", "bq1"), ("r1_um", "b2", "b1")):
+        bars[label] = []
+        for name, kind, length in _chain(resistors, taps, start, end):
+            if kind != BAR_MODEL or length is None:
+                raise ValueError(f"{name} between {start} and {end} is not a {BAR_MODEL} bar with a length")
+            bars[label].append(float(length))
+    if not units["b2"]:
+        raise ValueError(f"no PNP unit has its base on b2 in {CORE}")
+    return model.check_sizes({**bars, "units": units})
 
 
 def fixture_deck(title, fixture, control, env):
@@ -53,21 +155,29 @@ def string_fixture(env, folder):
         for level, run in pairs:
             if len(run["temp"]) != points:
                 raise spice.SimulationError(f"string fixture at level {level} has {len(run['temp'])} points")
-            check_string(run, emit, level)
+    shunt = [conductance for conductance, _ in model.shunt_points(runs[0])]
+    for emit, pairs in runs.items():
+        for level, run in pairs:
+            check_string(run, emit, level, shunt)
     return runs[0], runs[1]
 
 
-def check_string(run, emit, level):
+def check_string(run, emit, level, shunt):
     # every PNP conducts and every switch is in its state, or the fixture is not the circuit
     for index, temp in enumerate(run["temp"]):
         veb3 = run["eq3"][index]
         if not 0.3 < veb3 < 1.0:
             raise spice.SimulationError(f"string fixture: VEB3 {veb3} V at {temp} C, level {level}")
         if emit:
-            dvbe = (run["e1"][index] - run["bq1"][index]) - (run["e2"][index] - run["b2"][index])
-            ratio = dvbe / (model.thermal_voltage(temp) * math.log(8))
+            veb2 = run["e2"][index] - run["b2"][index]
+            current = model.string_current(level, temp)
+            share = (current - veb2 * shunt[index]) / current
+            if not 0.1 < share <= 1:
+                raise spice.SimulationError(f"string fixture: rx takes {1 - share:.3f} of Q2's current at {temp} C")
+            dvbe = (run["e1"][index] - run["bq1"][index]) - veb2
+            ratio = dvbe / (model.thermal_voltage(temp) * math.log(8 / share))
             if not 0.9 < ratio < 1.1:
-                raise spice.SimulationError(f"string fixture: dVBE is {ratio:.3f} of VT ln 8 at {temp} C")
+                raise spice.SimulationError(f"string fixture: dVBE is {ratio:.3f} of VT ln(8 IE1 / IE2) at {temp} C")
         drops = [run[f"node{stage}"][index] - run[f"node{stage + 1}"][index] for stage in range(model.STAGES)]
         # a closed switch well inside the ladder's 400 ohm budget, an open stage within a factor of 4
         # of its 2^k LSB, so a segment of the wrong size still reaches the model's table
@@ -111,8 +221,9 @@ def fit(env, folder):
     folder = Path(folder)
 
     # string, PNPs, ladder and resistors, then the string current they set
+    sizes = core_sizes(env["SIGNOFF_NETLIST"])
     off, on = string_fixture(env, folder)
-    parameters, residuals = model.fit_string(off, on)
+    parameters, residuals = model.fit_string(off, on, sizes)
     rough = model.Model(model.preliminary(parameters))
     temps = [float(temp) for temp in range(*LOOP_SWEEP[:2], 5)] + [float(LOOP_SWEEP[1])]
     current, _ = model.fit_polynomial(temps, [rough.solve(temp, trim.MEAS_CODE).current for temp in temps], 3)

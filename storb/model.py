@@ -20,11 +20,12 @@ STAGES = 8
 CODES = 256
 SERVO_TARGET_V = 1.2
 
-# bars of the core's res_high_po_0p69, in um
+# the fixture's two bars of res_high_po_0p69, in um
 BAR_SHORT_UM = 27.5
 BAR_LONG_UM = 330.0
-RB_UNITS_UM = (27.5, 27.5, 27.5, 13.0)
-R1_UNITS_UM = (27.5, 27.5, 27.5, 27.5)
+
+# nodes whose PNP units leak from base to collector into the string
+LEAKING_NODES = ("bq1", "b2")
 
 SWEEP_C = tuple(range(-40, 126, 5))
 TRIM_C = 27
@@ -33,8 +34,9 @@ TRIM_C = 27
 SCHEMA = {
     "junction": {"q1": 6, "q2": 6, "q3": 6},
     "beta": {"q1": 5, "q2": 5},
-    "leakage": {"q1": 2, "q2": 2},
-    "resistor": {"r1": 3, "r2": 3, "r3": 3, "r4": 3},
+    "leakage": {"unit": 2},
+    "resistor": {"r1": 3, "r2": 3, "r3": 3, "r4": 3, "rb": 3},
+    "shunt": {"gx": 4},
     "bar": {"body_ohm_per_um": 3, "end_ohm": 3},
     "ladder": {f"closed{stage}": 4 for stage in range(STAGES)} | {f"open{stage}": 3 for stage in range(STAGES)},
     "mirror": {"e1": 4, "e2": 4, "tail": 4},
@@ -145,7 +147,7 @@ def _beta_row(temp_c, current):
     return [1.0, log_u, log_current, log_u**2, log_u * log_current]
 
 
-# leakage of the reverse-biased base-collector junction, which flows back into the string:
+# leakage of one PNP unit's reverse-biased base-collector junction, drawn from its base:
 #   ln L = a + b (1 / T_ref - 1 / T) / k
 
 def _leak_row(temp_c):
@@ -168,10 +170,10 @@ def fit_leakage(temps_c, leaks, floor=50e-12):
     return coefficients, _largest_residual(rows, logs, coefficients, [temp for temp, _ in points])
 
 
-def base_current(coefficients, leak_coefficients, temp_c, emitter_current):
-    """Net base current out of the base into the string: forward current less the junction leakage."""
+def base_current(coefficients, temp_c, emitter_current):
+    """Forward base current, out of the base into the string."""
     beta = math.exp(math.fsum(a * c for a, c in zip(_beta_row(temp_c, emitter_current), coefficients)))
-    return emitter_current / (beta + 1) - leakage(leak_coefficients, temp_c)
+    return emitter_current / (beta + 1)
 
 
 def fit_beta(temps_c, emitter_currents, base_currents):
@@ -191,6 +193,18 @@ def fit_beta(temps_c, emitter_currents, base_currents):
 
 # parameters
 
+def _unit_counts(units, name):
+    if not isinstance(units, dict):
+        raise ValueError(f"{name}: units is missing")
+    counts = {}
+    for node in LEAKING_NODES:
+        count = units.get(node)
+        if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+            raise ValueError(f"{name}: units.{node} is not a count of PNP units")
+        counts[node] = count
+    return counts
+
+
 def check_parameters(parameters, name="model parameters"):
     if not isinstance(parameters, dict):
         raise ValueError(f"{name}: not a table of fitted terms")
@@ -205,8 +219,9 @@ def check_parameters(parameters, name="model parameters"):
             if not isinstance(coefficients, list) or len(coefficients) != count:
                 raise ValueError(f"{name}: {group}.{term} is not a list of {count} numbers")
             checked[group][term] = _reals(coefficients, f"{name}: {group}.{term}")
+    checked["units"] = _unit_counts(parameters.get("units"), name)
     for key, value in parameters.items():
-        if key not in SCHEMA:
+        if key not in checked:
             checked[key] = value
     return checked
 
@@ -240,14 +255,22 @@ class OperatingPoint(NamedTuple):
     ib1: float
     ib2: float
     ladder: float
+    ie1: float
+    ie2: float
+    ix: float
 
 
 class Model:
     """VREF of STORB from its fitted terms.
 
-    The amplifier holds V(E1) - V(E2) at its offset, so R1 carries the PTAT current
-        I_R1 = (dVBE + IB1 RB - Vos) / R1,  dVBE = VEB1(IE1) - VEB2(IE2),  IE = g I
-    and the string above B2 carries I = I_R1 - IB2. Below B1, R3 and R4 scale Q3's VEB:
+    The mirror gives IE1 = g1 I and g2 I, where I is the current of R2 and the ladder. rx across Q2's
+    emitter and base takes Ix out of Q2's share and returns it into B2, so
+        IE2 = g2 I - Ix,  Ix = VEB2(IE2) / Rx
+    with IE2 and Ix solved together. The amplifier holds V(E1) - V(E2) at its offset, so R1 carries
+        I_R1 = (dVBE + IB1 RB - Vos) / R1,  dVBE = VEB1(IE1) - VEB2(IE2)
+    and the string above B2 carries I = I_R1 - IB2 - Ix. Each net base current is the forward one less
+    the base-collector leakage of every PNP unit on that base, IB1 = IE1 / (beta1 + 1) - n_bq1 L and
+    IB2 = IE2 / (beta2 + 1) - n_b2 L. Below B1, R3 and R4 scale Q3's VEB:
         V(B1) = beta (VEB3(I3) + R4 (I_R1 + IB1)),  beta = R3 / (R3 + R4)
     and VREF = V(B1) + I_R1 R1 + I (R2 + R_ladder(code)).
     """
@@ -265,9 +288,26 @@ class Model:
         return self._term("bar", "body_ohm_per_um", temp_c) * length_um + self._term("bar", "end_ohm", temp_c)
 
     def rb(self, temp_c):
-        ratio = sum(self.bar(length, temp_c) for length in RB_UNITS_UM) / sum(
-            self.bar(length, temp_c) for length in R1_UNITS_UM)
-        return self.resistor("r1", temp_c) * ratio
+        return self.resistor("rb", temp_c)
+
+    def leakage(self, node, temp_c):
+        """Base-collector leakage of every PNP unit whose base is on this node."""
+        return self.parameters["units"][node] * leakage(self.parameters["leakage"]["unit"], temp_c)
+
+    def shunt(self, temp_c, mirror_current):
+        """Q2's emitter current and rx's current out of the mirror's share, IE2 + Ix."""
+        conductance = self._term("shunt", "gx", temp_c)
+        q2 = self.parameters["junction"]["q2"]
+        emitter = mirror_current
+        for _ in range(100):
+            taken = junction_voltage(q2, temp_c, emitter) * conductance
+            settled = mirror_current - taken
+            if not settled > 0:
+                raise ValueError(f"rx takes all of Q2's emitter current at {temp_c} C")
+            if abs(settled - emitter) < 1e-18:
+                return settled, taken
+            emitter = settled
+        raise ValueError(f"Q2's emitter current does not settle at {temp_c} C")
 
     def ladder(self, code, temp_c):
         if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code < CODES:
@@ -285,20 +325,23 @@ class Model:
         offset_slope = self._term("amplifier", "offset_per_v", temp_c)
         junction = self.parameters["junction"]
         beta = self.parameters["beta"]
-        leak = self.parameters["leakage"]
+        leak1, leak2 = self.leakage("bq1", temp_c), self.leakage("b2", temp_c)
         divider = r3 / (r3 + r4)
 
         vref, current, i3 = SERVO_TARGET_V, REFERENCE_CURRENT_A, REFERENCE_CURRENT_A
         for _ in range(100):
-            ie1, ie2 = gain_e1 * current, gain_e2 * current
+            ie1 = gain_e1 * current
+            ie2, ix = self.shunt(temp_c, gain_e2 * current)
             dvbe = junction_voltage(junction["q1"], temp_c, ie1) - junction_voltage(junction["q2"], temp_c, ie2)
-            ib1 = base_current(beta["q1"], leak["q1"], temp_c, ie1)
-            ib2 = base_current(beta["q2"], leak["q2"], temp_c, ie2)
+            ib1 = base_current(beta["q1"], temp_c, ie1) - leak1
+            ib2 = base_current(beta["q2"], temp_c, ie2) - leak2
             offset = offset_ref + offset_slope * (vref - SERVO_TARGET_V)
             i_r1 = (dvbe + ib1 * rb - offset) / r1
             if not i_r1 > 0:
                 raise ValueError(f"no string current at {temp_c} C, code {code}: offset {offset * 1e3:.2f} mV")
-            current = i_r1 - ib2
+            current = i_r1 - ib2 - ix
+            if not current > 0:
+                raise ValueError(f"no current in R2 at {temp_c} C, code {code}")
             for _ in range(100):
                 veb3 = junction_voltage(junction["q3"], temp_c, i3)
                 vb1 = divider * (veb3 + r4 * (i_r1 + ib1))
@@ -311,7 +354,7 @@ class Model:
                     break
             vref_new = vb1 + i_r1 * r1 + current * (r2 + ladder)
             if abs(vref_new - vref) < 1e-10:
-                return OperatingPoint(vref_new, current, dvbe, offset, vb1, veb3, ib1, ib2, ladder)
+                return OperatingPoint(vref_new, current, dvbe, offset, vb1, veb3, ib1, ib2, ladder, ie1, ie2, ix)
             vref = vref_new
         raise ValueError(f"model does not settle at {temp_c} C, code {code}")
 
@@ -355,23 +398,64 @@ def _columns(run, names, name):
             raise ValueError(f"{name}: {key} has {len(run[key])} points, temp has {length}")
 
 
-STRING_COLUMNS = ("temp", "rtop", "b2", "b1", "bq1", "eq3", "e1", "e2", "bar_short", "bar_long") + tuple(
-    f"node{index}" for index in range(STAGES + 1))
+STRING_COLUMNS = ("temp", "rtop", "b2", "b1", "bq1", "eq3", "e1", "e2", "hold1", "hold2", "bar_short",
+                  "bar_long") + tuple(f"node{index}" for index in range(STAGES + 1))
 LOOP_COLUMNS = ("temp", "e1", "e2", "fsrc", "gate", "ie1", "ie2", "tail")
+
+# below 10 GS rx is taken as absent: Ix would stay under 0.1 nA
+SHUNT_FLOOR_S = 1e-10
+
+
+def check_sizes(sizes):
+    """Bars of RB and R1 in um and the PNP units on each leaking node, as read from the core's netlist."""
+    if not isinstance(sizes, dict):
+        raise ValueError("core sizes: not a table")
+    checked = {}
+    for name in ("rb_um", "r1_um"):
+        bars = sizes.get(name)
+        if not isinstance(bars, (list, tuple)) or not bars:
+            raise ValueError(f"core sizes: {name} is not a list of bar lengths")
+        checked[name] = _reals(bars, f"core sizes: {name}")
+        if min(checked[name]) <= 0:
+            raise ValueError(f"core sizes: {name} holds a bar that is not positive")
+    checked["units"] = _unit_counts(sizes.get("units"), "core sizes")
+    return checked
+
+
+def _leak_agreement(temps, measured, count, unit_coefficients, floor=50e-12):
+    """Largest log ratio of the leakage measured on a node to its count of units times one unit's,
+    where the expected leakage stands above the floor."""
+    worst = Residual(0.0)
+    for temp, leak in zip(temps, measured):
+        expected = count * leakage(unit_coefficients, temp)
+        if expected <= floor:
+            continue
+        miss = abs(math.log(leak / expected)) if leak > 0 else math.inf
+        if miss > worst:
+            worst = Residual(miss, temp)
+    return worst
 
 
 # largest residual of each fit, in the unit of its points or as a fraction of the fitted value.
-# Healthy fits leave a third of a bound or less at tt, ss_cold and ff_hot, while a point taken from a
-# failed operating point sat 1.46 mV off. Where a term reaches VREF, its bound is worth at most 0.5 mV
-# of the model's 1.5 mV (40 uV of VEB1, VEB2 or offset is 0.50 mV through K, 1e-3 of E1 gain 0.46 mV).
+# Healthy fits leave a third of a bound or less at tt, ss_cold and ff_hot, except Q2's VEB, whose current
+# rx no longer keeps in step with the drive (16 uV of 40), while a point taken from a failed operating
+# point sat 1.46 mV off. Where a term reaches VREF, its bound is worth at most 0.5 mV of the model's
+# 1.5 mV (40 uV of VEB1, VEB2 or offset is 0.50 mV through K, 1e-3 of E1 gain 0.46 mV).
 # Base current and leakage are fitted in logarithms, and their bounds catch gross failures only, as
 # does the tail's, whose gain moves only the pair's bias and leaves its cubic by 9e-4 at sf_cold.
+# rx's conductance is the inverse of the bars' quadratic TC, which a cubic follows within 5 ppm; 1e-4
+# of it moves VREF by 2 uV, so its bound is there to catch a displaced point of the held E2.
+# The leakage measured on Q1's base must be its count of units times the unit's leakage fitted on
+# B2. Healthy fits leave 0.06 in ln; 0.2 is two units in nine, 0.085 mV at 125 C, and the whole
+# leakage on that base is worth 0.38 mV there.
 RESIDUAL_BOUNDS = {
     "junction": (40e-6, "V"),
     "junction.q3": (150e-6, "V"),
     "beta": (0.05, "ln"),
     "leakage": (1.0, "ln"),
+    "leakage.bq1": (0.2, "ln"),
     "resistor": (1e-4, "relative"),
+    "shunt": (1e-4, "relative"),
     "bar": (1e-4, "relative"),
     "ladder": (100.0, "ohm"),
     "mirror": (1e-3, "gain"),
@@ -402,7 +486,7 @@ def check_residuals(parameters, residuals, fixture):
         value = float(residual)
         if unit == "relative":
             fitted = abs(polynomial(parameters[group][term], REFERENCE_C if temp is None else temp))
-            value = value / fitted if fitted > 0 else math.inf
+            value = value / fitted if fitted > 0 else 0.0 if value == 0 else math.inf
         if not value <= limit:
             where = "" if temp is None else f" at {temp:g} C"
             misses.append((value / limit, f"the fit of {name} misses a point by {_shown(value, unit)}{where}, "
@@ -420,9 +504,20 @@ def string_current(level, temp_c):
     return level * REFERENCE_CURRENT_A * (temp_c + KELVIN) / REFERENCE_K
 
 
-def fit_string(off, on, ladder_current=REFERENCE_CURRENT_A):
+def shunt_points(off):
+    """rx's conductance and Q2's emitter-base leakage at each temperature of the runs with the emitters
+    off, where E2 is held at 0 V through an ammeter: I(hold2) = Gx (V(B2) - V(E2)) + leakage."""
+    points = []
+    for index in range(len(off[0][1]["temp"])):
+        rows = [[run["b2"][index] - run["e2"][index], 1.0] for _, run in off]
+        points.append(least_squares(rows, [run["hold2"][index] for _, run in off]))
+    return points
+
+
+def fit_string(off, on, sizes, ladder_current=REFERENCE_CURRENT_A):
     """Terms of the string, PNPs, ladder and bars. off and on are runs of the string fixture, each
-    a (level, columns) pair, with the emitters off at code 0 and on at code 255."""
+    a (level, columns) pair, with the emitters off at code 0 and on at code 255. sizes gives the bars
+    of RB and R1 in um and the count of PNP units on each leaking node, as the core's netlist has them."""
     if len(off) < 2 or len(on) < 1:
         raise ValueError("the string fixture needs two levels with the emitters off and one with them on")
     for level, run in off + on:
@@ -431,8 +526,10 @@ def fit_string(off, on, ladder_current=REFERENCE_CURRENT_A):
     for level, run in off + on:
         if run["temp"] != temps:
             raise ValueError("string runs differ in temperature points")
+    units = check_sizes(sizes)["units"]
     residuals = {}
     parameters = {group: {} for group in SCHEMA}
+    parameters["units"] = units
 
     def fit(group, term, values, terms):
         parameters[group][term], residuals[f"{group}.{term}"] = fit_polynomial(temps, values, terms)
@@ -448,33 +545,49 @@ def fit_string(off, on, ladder_current=REFERENCE_CURRENT_A):
     bars.parameters = {"bar": parameters["bar"]}
 
     def rb_ratio(temp):
-        return (sum(bars.bar(length, temp) for length in RB_UNITS_UM)
-                / sum(bars.bar(length, temp) for length in R1_UNITS_UM))
+        return (sum(bars.bar(length, temp) for length in sizes["rb_um"])
+                / sum(bars.bar(length, temp) for length in sizes["r1_um"]))
 
-    # resistors and leakage with the emitters off. R1 is the slope of its drop against the forced
-    # current, because Q2's base-collector leakage takes a share of the current that does not scale
-    r1, r2, r3, r4, leak1, leak2 = [], [], [], [], [], []
+    # rx from the current that B2 loses into the held E2
+    shunt = shunt_points(off)
+    conductance = [point[0] for point in shunt]
+    if max(abs(value) for value in conductance) < SHUNT_FLOOR_S:
+        parameters["shunt"]["gx"], residuals["shunt.gx"] = [0.0] * 4, Residual(0.0)
+    else:
+        fit("shunt", "gx", conductance, 4)
+
+    # resistors and leakage with the emitters off. R1 is the slope of its drop against the current
+    # that reaches it, because Q2's base-collector leakage takes a share that does not scale
+    r1, r2, r3, r4, rb, leak1, leak2 = [], [], [], [], [], [], []
     for index, temp in enumerate(temps):
         currents = [string_current(level, temp) for level, _ in off]
-        at = [{key: run[key][index] for key in ("rtop", "b2", "b1", "bq1", "eq3")} for _, run in off]
-        intercept, slope = least_squares([[1.0, current] for current in currents],
+        at = [{key: run[key][index] for key in ("rtop", "b2", "b1", "bq1", "eq3", "hold1", "hold2")}
+              for _, run in off]
+        reaching = [current - point["hold2"] for current, point in zip(currents, at)]
+        intercept, slope = least_squares([[1.0, current] for current in reaching],
                                          [point["b2"] - point["b1"] for point in at])
         r1.append(slope)
         leak2.append(-intercept / slope)
         r2.append(math.fsum((point["rtop"] - point["b2"]) / current for current, point in zip(currents, at))
                   / len(at))
-        rb = slope * rb_ratio(temp)
-        leak1.append(math.fsum((point["b1"] - point["bq1"]) / rb for point in at) / len(at))
-        conductance = least_squares([[point["b1"], point["b1"] - point["eq3"]] for point in at],
-                                    [current - leak2[-1] - leak1[-1] for current in currents])
+        rb.append(slope * rb_ratio(temp))
+        # Q1's emitter-base leakage leaves through the hold of E1, the rest is base-collector leakage
+        leak1.append(math.fsum((point["b1"] - point["bq1"]) / rb[-1] - point["hold1"] for point in at) / len(at))
+        into_b1 = [(point["b2"] - point["b1"]) / slope + (point["bq1"] - point["b1"]) / rb[-1] for point in at]
+        conductance = least_squares([[point["b1"], point["b1"] - point["eq3"]] for point in at], into_b1)
         if min(conductance) <= 0:
             raise ValueError(f"R3 or R4 is not positive at {temp} C")
         r3.append(1 / conductance[0])
         r4.append(1 / conductance[1])
-    for term, values in (("r1", r1), ("r2", r2), ("r3", r3), ("r4", r4)):
+    for term, values in (("r1", r1), ("r2", r2), ("r3", r3), ("r4", r4), ("rb", rb)):
         fit("resistor", term, values, 3)
-    for name, values in (("q1", leak1), ("q2", leak2)):
-        parameters["leakage"][name], residuals[f"leakage.{name}"] = fit_leakage(temps, values)
+
+    # one unit's leakage from Q2's units on B2; the units on Q1's base must leak as many times as much
+    if units["b2"] < 1:
+        raise ValueError("no PNP unit on B2")
+    fitted, residuals["leakage.unit"] = fit_leakage(temps, leak2)
+    parameters["leakage"]["unit"] = [fitted[0] - math.log(units["b2"]), fitted[1]]
+    residuals["leakage.bq1"] = _leak_agreement(temps, leak1, units["bq1"], parameters["leakage"]["unit"])
 
     # ladder stages shorted at code 0 and open at code 255
     for state, runs in (("closed", off), ("open", on)):
@@ -484,23 +597,27 @@ def fit_string(off, on, ladder_current=REFERENCE_CURRENT_A):
             fit("ladder", f"{state}{stage}", values, 4 if state == "closed" else 3)
 
     model = Model.__new__(Model)
-    model.parameters = {"resistor": parameters["resistor"], "bar": parameters["bar"]}
+    model.parameters = parameters
 
-    # Q1 and Q2 at equal emitter currents; their net base currents from the drops on RB and R1, and
-    # the forward part with the leakage added back
+    # Q1 and Q2 at the emitter currents they keep: Q2's share less rx's current. Their net base
+    # currents come from the drops on RB and R1, and the forward part with the leakage added back
     points = {"q1": [], "q2": [], "q3": []}
     bases = {"q1": [], "q2": []}
     for level, run in on:
         for index, temp in enumerate(temps):
             current = string_current(level, temp)
             r1_now, rb_now = model.resistor("r1", temp), model.rb(temp)
-            points["q1"].append((temp, current, run["e1"][index] - run["bq1"][index]))
-            points["q2"].append((temp, current, run["e2"][index] - run["b2"][index]))
+            taken = (run["e2"][index] - run["b2"][index]) * polynomial(parameters["shunt"]["gx"], temp)
+            ie1 = current - run["hold1"][index]
+            ie2 = current - taken - run["hold2"][index]
+            points["q1"].append((temp, ie1, run["e1"][index] - run["bq1"][index]))
+            points["q2"].append((temp, ie2, run["e2"][index] - run["b2"][index]))
             net1 = (run["bq1"][index] - run["b1"][index]) / rb_now
-            net2 = (run["b2"][index] - run["b1"][index]) / r1_now - current
-            bases["q1"].append((temp, current, net1 + leakage(parameters["leakage"]["q1"], temp)))
-            bases["q2"].append((temp, current, net2 + leakage(parameters["leakage"]["q2"], temp)))
-    for level, run in off + on:
+            net2 = (run["b2"][index] - run["b1"][index]) / r1_now - current - taken
+            bases["q1"].append((temp, ie1, net1 + model.leakage("bq1", temp)))
+            bases["q2"].append((temp, ie2, net2 + model.leakage("b2", temp)))
+    # Q3 from the runs with the emitters on alone: with them off, rx's current leaves Q3 near 10 nA when cold
+    for level, run in on:
         for index, temp in enumerate(temps):
             i3 = (run["b1"][index] - run["eq3"][index]) / model.resistor("r4", temp)
             points["q3"].append((temp, i3, run["eq3"][index]))

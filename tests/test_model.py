@@ -20,11 +20,13 @@ R1 = 54e3
 R2 = 350e3
 R3 = 2.0e6
 R4 = 54e3
+RB = 20e3
+RX = 3.6e6
 LSB = 625.0
 CLOSED = 20.0
 
 
-def hand_set(offset_v=0.0, q3_slope=0.0):
+def hand_set(offset_v=0.0, q3_slope=0.0, rx=None):
     vt0 = model.thermal_voltage(model.REFERENCE_C)
     return {
         "junction": {
@@ -33,13 +35,15 @@ def hand_set(offset_v=0.0, q3_slope=0.0):
             "q3": [EG, VEB3, 0.0, q3_slope, 0.0, 0.0],
         },
         "beta": {"q1": [60.0, 0, 0, 0, 0], "q2": [60.0, 0, 0, 0, 0]},
-        "leakage": {"q1": [-200.0, 0.0], "q2": [-200.0, 0.0]},
-        "resistor": {"r1": [R1, 0, 0], "r2": [R2, 0, 0], "r3": [R3, 0, 0], "r4": [R4, 0, 0]},
+        "leakage": {"unit": [-200.0, 0.0]},
+        "resistor": {"r1": [R1, 0, 0], "r2": [R2, 0, 0], "r3": [R3, 0, 0], "r4": [R4, 0, 0], "rb": [RB, 0, 0]},
+        "shunt": {"gx": [0.0 if rx is None else 1 / rx, 0, 0, 0]},
         "bar": {"body_ohm_per_um": [470.0, 0, 0], "end_ohm": [500.0, 0, 0]},
         "ladder": {f"closed{stage}": [CLOSED, 0, 0, 0] for stage in range(model.STAGES)}
         | {f"open{stage}": [LSB * 2**stage, 0, 0] for stage in range(model.STAGES)},
         "mirror": {"e1": [1.0, 0, 0, 0], "e2": [1.0, 0, 0, 0], "tail": [1.0, 0, 0, 0]},
         "amplifier": {"offset_v": [offset_v, 0, 0, 0], "offset_per_v": [0.0, 0, 0]},
+        "units": {"bq1": 9, "b2": 32},
     }
 
 
@@ -120,6 +124,85 @@ def test_trimmed_lands_on_target_and_box_is_the_curve():
     assert len(part.temps) == len(model.SWEEP_C) + 1
 
 
+# curvature correction: rx across Q2's emitter and base
+
+def shunted(temp_c, code, rx=RX):
+    """Ix, IE2, the current of R2 and VREF with rx, for the hand-set terms, by bisection on each current."""
+    u = (temp_c + model.KELVIN) / model.REFERENCE_K
+    vt, vt0 = model.thermal_voltage(temp_c), model.thermal_voltage(model.REFERENCE_C)
+
+    def split(current):
+        # IE2 + VEB2(IE2) / rx = I, VEB2 = EG (1 - u) + (VEB1 - VT0 ln 8) u + VT ln(IE2 / 1 uA)
+        low, high = 0.0, current
+        for _ in range(200):
+            emitter = 0.5 * (low + high)
+            veb2 = EG * (1 - u) + (VEB1 - vt0 * LN8) * u + vt * math.log(emitter / 1e-6)
+            if emitter + veb2 / rx > current:
+                high = emitter
+            else:
+                low = emitter
+        return emitter
+
+    # R1 carries dVBE / R1 = VT ln(8 I / IE2) / R1, and R2 what rx does not return: I = I_R1 - Ix
+    low, high = 0.1e-6, 5e-6
+    for _ in range(200):
+        current = 0.5 * (low + high)
+        emitter = split(current)
+        if vt * math.log(8 * current / emitter) / R1 - (current - emitter) > current:
+            low = current
+        else:
+            high = current
+    dvbe = vt * math.log(8 * current / emitter)
+    veb3 = EG * (1 - u) + VEB3 * u
+    vref = R3 / (R3 + R4) * veb3 + dvbe * (1 + R3 * R4 / (R3 + R4) / R1) + current * (R2 + ladder(code))
+    return current - emitter, emitter, current, vref
+
+
+@pytest.mark.parametrize("temp_c", [-40, 27, 125])
+def test_shunt_known_answer(temp_c):
+    point = model.Model(hand_set(rx=RX)).solve(temp_c, 128)
+    ix, ie2, current, vref = shunted(temp_c, 128)
+    assert point.ix == pytest.approx(ix, rel=1e-7)
+    assert point.ie2 == pytest.approx(ie2, rel=1e-7)
+    assert point.ie2 + point.ix == pytest.approx(point.current, rel=1e-9)
+    assert point.current == pytest.approx(current, rel=1e-7)
+    assert point.vref == pytest.approx(vref, abs=1e-8)
+    # VEB2 of 0.4 to 0.8 V across 3.6 Mohm
+    assert 0.4 / RX < point.ix < 0.8 / RX
+
+
+def test_shunt_lowers_vref_by_its_current_through_r2():
+    # with the hand-set terms Ix (R2 + ladder) outweighs K VT ln(IE / IE2), so VREF falls, by about 20 mV
+    plain, shunt = model.Model(hand_set()).solve(27, 128), model.Model(hand_set(rx=RX)).solve(27, 128)
+    gain = 1 + (R2 + ladder(128)) / R1 + R3 * R4 / (R3 + R4) / R1
+    expected = gain * model.thermal_voltage(27) * math.log(shunt.current / shunt.ie2) - shunt.ix * (R2 + ladder(128))
+    assert shunt.vref - plain.vref == pytest.approx(expected, rel=0.05)
+    assert -0.03 < shunt.vref - plain.vref < -0.01
+
+
+@pytest.mark.parametrize("temp_c", [-40, 27, 125])
+def test_no_shunt_is_the_plain_model(temp_c):
+    point = model.Model(hand_set()).solve(temp_c, 200)
+    assert point.ix == 0.0
+    assert point.ie2 == point.current
+    assert point.vref == pytest.approx(closed_form(temp_c, 200), abs=1e-9)
+    # a vanishing rx approaches it
+    assert model.Model(hand_set(rx=1e15)).vref(temp_c, 200) == pytest.approx(point.vref, abs=1e-6)
+
+
+def test_leakage_is_count_times_unit():
+    parameters = hand_set()
+    parameters["leakage"]["unit"] = [math.log(0.1e-9), 1.1]
+    fitted = model.Model(parameters)
+    assert fitted.leakage("bq1", 27) == pytest.approx(0.9e-9, rel=1e-12)
+    assert fitted.leakage("b2", 27) == pytest.approx(3.2e-9, rel=1e-12)
+    # the leakage on Q1's base leaves through RB, so it lowers IB1 by exactly that much
+    plain = model.Model(hand_set()).solve(27, 128)
+    leaking = fitted.solve(27, 128)
+    assert plain.ib1 - leaking.ib1 == pytest.approx(0.9e-9, rel=1e-6)
+    assert plain.ib2 - leaking.ib2 == pytest.approx(3.2e-9, rel=1e-6)
+
+
 # fits on synthetic data with a known answer
 
 def test_least_squares_exact():
@@ -158,7 +241,7 @@ def test_beta_and_leakage_recovered():
         for current in (0.7e-6, 1.0e-6, 1.4e-6):
             temps.append(temp)
             emitters.append(current)
-            bases.append(model.base_current(beta, [-200.0, 0.0], temp, current))
+            bases.append(model.base_current(beta, temp, current))
     coefficients, _ = model.fit_beta(temps, emitters, bases)
     assert coefficients == pytest.approx(beta, rel=1e-9, abs=1e-12)
 
@@ -203,18 +286,34 @@ def test_loop_fit_recovers_offset_slope_and_gain():
     assert model.polynomial(parameters["amplifier"]["offset_per_v"], 0) == pytest.approx(2e-4, rel=1e-6)
 
 
+SIZES = {"rb_um": [27.5, 13.0], "r1_um": [27.5] * 4, "units": {"bq1": 9, "b2": 32}}
+# rx with a rising TC, so its conductance falls: 1 / RX (1 - 0.05 x + 0.002 x^2) in x = (T - 27 C) / 100 K
+SHUNT = [1 / RX, -0.05 / RX, 0.002 / RX, 0.0]
+
+
+def bar(length_um):
+    return 470.0 * length_um + 500.0
+
+
 def fixture_terms():
-    # hand-set terms with a current-dependent VEB3, a finite gain and a leakage that rises out of the floor
+    # hand-set terms with a current-dependent VEB3, a finite gain, rx with a TC and a leakage that
+    # rises out of the floor; RB follows the bars of SIZES
     parameters = hand_set(q3_slope=1.0)
     parameters["beta"] = {"q1": [3.0, 1.5, 0.05, 0.0, 0.0], "q2": [2.9, 1.4, 0.04, 0.0, 0.0]}
-    parameters["leakage"] = {"q1": [math.log(2e-13), 1.1], "q2": [math.log(1e-12), 1.1]}
+    parameters["leakage"] = {"unit": [math.log(1e-13 / 32), 1.1]}
+    parameters["resistor"]["rb"] = [R1 * sum(map(bar, SIZES["rb_um"])) / sum(map(bar, SIZES["r1_um"])), 0, 0]
+    parameters["shunt"]["gx"] = list(SHUNT)
+    # with the emitters off rx takes 0.2 uA from the string, and R3 must leave Q3 some of the rest
+    parameters["resistor"]["r3"] = [2 * R3, 0, 0]
     return parameters
 
 
-def synthetic_string(parameters):
-    """Runs of the string fixture that follow the given terms exactly, as (level, columns) pairs."""
+def synthetic_string(parameters, units=None, emitter_leak=0.0):
+    """Runs of the string fixture that follow the given terms exactly, as (level, columns) pairs. units
+    are the PNP units on each base of the circuit, emitter_leak the held emitters' leakage at 27 C."""
     fitted = model.Model(parameters)
-    junction, beta, leak = parameters["junction"], parameters["beta"], parameters["leakage"]
+    junction, beta = parameters["junction"], parameters["beta"]
+    units = units or SIZES["units"]
     temps = [float(temp) for temp in range(-40, 126, 5)]
     off, on = [], []
     for emit, runs in ((0, off), (1, on)):
@@ -222,23 +321,47 @@ def synthetic_string(parameters):
             run = {name: [] for name in model.STRING_COLUMNS}
             for temp in temps:
                 current = model.string_current(level, temp)
-                r1, r2, r3, r4 = (fitted.resistor(name, temp) for name in ("r1", "r2", "r3", "r4"))
+                r1, r2, r3, r4, rb = (fitted.resistor(name, temp) for name in ("r1", "r2", "r3", "r4", "rb"))
+                gx = model.polynomial(parameters["shunt"]["gx"], temp)
+                unit = model.leakage(parameters["leakage"]["unit"], temp)
+                leak1, leak2 = units["bq1"] * unit, units["b2"] * unit
                 if emit:
-                    ib1 = model.base_current(beta["q1"], leak["q1"], temp, current)
-                    ib2 = model.base_current(beta["q2"], leak["q2"], temp, current)
+                    # Q2's emitter and rx share the forced current: IE2 + VEB2(IE2) / Rx = I
+                    low, high = 0.0, current
+                    for _ in range(200):
+                        ie2 = 0.5 * (low + high)
+                        if ie2 + gx * model.junction_voltage(junction["q2"], temp, ie2) > current:
+                            high = ie2
+                        else:
+                            low = ie2
+                    ix = current - ie2
+                    ib1 = model.base_current(beta["q1"], temp, current) - leak1
+                    ib2 = model.base_current(beta["q2"], temp, ie2) - leak2
+                    hold1 = hold2 = 0.0
                 else:
-                    ib1, ib2 = -model.leakage(leak["q1"], temp), -model.leakage(leak["q2"], temp)
-                total, i3 = current + ib1 + ib2, 1e-6
-                for _ in range(200):
-                    eq3 = model.junction_voltage(junction["q3"], temp, i3)
-                    b1 = (total + eq3 / r4) / (1 / r3 + 1 / r4)
-                    i3 = (b1 - eq3) / r4
-                b2 = b1 + r1 * (current + ib2)
-                bq1 = b1 + fitted.rb(temp) * ib1
+                    # E1 and E2 held at 0 V through 1 kohm: rx and the emitter-base leakage reach the hold
+                    ie2 = None
+                    hold1 = emitter_leak * math.exp((temp - 27) / 20)
+                    ib1, ib2, ix, hold2 = -leak1 - hold1, -leak2, 0.0, 0.0
+                b2 = i3 = 0.0
+                for _ in range(100):
+                    total = current + ib1 + ib2 + ix - hold2
+                    for _ in range(200):
+                        eq3 = model.junction_voltage(junction["q3"], temp, i3 or 1e-6)
+                        b1 = (total + eq3 / r4) / (1 / r3 + 1 / r4)
+                        i3, settled = (b1 - eq3) / r4, i3
+                        if abs(i3 - settled) < 1e-17:
+                            break
+                    b2, settled = b1 + r1 * (current + ib2 + ix - hold2), b2
+                    if emit or abs(b2 - settled) < 1e-13:
+                        break
+                    hold2 = (gx * b2 + hold1) / (1 + 1e3 * gx)
+                bq1 = b1 + rb * ib1
                 node = 1.2
                 values = {"temp": temp, "rtop": b2 + r2 * current, "b2": b2, "b1": b1, "bq1": bq1, "eq3": eq3,
-                          "e1": bq1 + model.junction_voltage(junction["q1"], temp, current) if emit else 0.0,
-                          "e2": b2 + model.junction_voltage(junction["q2"], temp, current) if emit else 0.0,
+                          "e1": bq1 + model.junction_voltage(junction["q1"], temp, current) if emit else 1e3 * hold1,
+                          "e2": b2 + model.junction_voltage(junction["q2"], temp, ie2) if emit else 1e3 * hold2,
+                          "hold1": hold1, "hold2": hold2,
                           "bar_short": fitted.bar(model.BAR_SHORT_UM, temp) * 1e-6,
                           "bar_long": fitted.bar(model.BAR_LONG_UM, temp) * 1e-6, "node0": node}
                 for stage in range(model.STAGES):
@@ -252,17 +375,39 @@ def synthetic_string(parameters):
 
 def test_string_fit_recovers_its_terms():
     parameters = fixture_terms()
-    fitted, residuals = model.fit_string(*synthetic_string(parameters))
+    fitted, residuals = model.fit_string(*synthetic_string(parameters), SIZES)
     assert model.polynomial(fitted["resistor"]["r1"], 80) == pytest.approx(R1, rel=1e-9)
-    assert model.polynomial(fitted["resistor"]["r3"], -40) == pytest.approx(R3, rel=1e-6)
+    assert model.polynomial(fitted["resistor"]["r3"], -40) == pytest.approx(2 * R3, rel=1e-6)
+    assert model.polynomial(fitted["resistor"]["rb"], 100) == pytest.approx(parameters["resistor"]["rb"][0], rel=1e-9)
     assert model.polynomial(fitted["ladder"]["open7"], 125) == pytest.approx(LSB * 128, rel=1e-9)
     for name in ("q1", "q2", "q3"):
         assert model.junction_voltage(fitted["junction"][name], 100, 1.2e-6) == pytest.approx(
             model.junction_voltage(parameters["junction"][name], 100, 1.2e-6), abs=1e-9)
-    assert model.leakage(fitted["leakage"]["q2"], 125) == pytest.approx(model.leakage(parameters["leakage"]["q2"], 125),
-                                                                      rel=1e-6)
+    assert model.leakage(fitted["leakage"]["unit"], 125) == pytest.approx(
+        model.leakage(parameters["leakage"]["unit"], 125), rel=1e-6)
+    assert fitted["units"] == SIZES["units"]
     assert fitted["beta"]["q2"] == pytest.approx(parameters["beta"]["q2"], abs=1e-6)
     assert max(residuals[f"junction.{name}"] for name in ("q1", "q2", "q3")) < 1e-9
+
+
+@pytest.mark.parametrize("emitter_leak", [0.0, 1e-10])
+def test_string_fit_recovers_rx(emitter_leak):
+    # the held emitters' own leakage must not be taken for rx's current
+    fitted, residuals = model.fit_string(*synthetic_string(fixture_terms(), emitter_leak=emitter_leak), SIZES)
+    for temp in (-40, 27, 125):
+        assert 1 / model.polynomial(fitted["shunt"]["gx"], temp) == pytest.approx(
+            1 / model.polynomial(SHUNT, temp), rel=1e-7)
+    assert residuals["shunt.gx"] < 1e-7 / RX
+    assert residuals["leakage.bq1"] < 1e-6
+
+
+def test_string_fit_without_rx():
+    parameters = fixture_terms()
+    parameters["shunt"]["gx"] = [0.0] * 4
+    fitted, residuals = model.fit_string(*synthetic_string(parameters), SIZES)
+    assert fitted["shunt"]["gx"] == [0.0] * 4
+    assert residuals["shunt.gx"] == 0.0
+    assert model.polynomial(fitted["resistor"]["r1"], 27) == pytest.approx(R1, rel=1e-9)
 
 
 @pytest.mark.parametrize("column, term", [("e2", "junction.q2"), ("e1", "junction.q1")])
@@ -272,15 +417,43 @@ def test_string_fit_refuses_a_displaced_point(column, term):
     index = on[1][1]["temp"].index(105.0)
     on[1][1][column][index] += 1e-3
     with pytest.raises(ValueError, match=rf"string fixture: the fit of {term} misses a point by 9\d\d\.\d uV at 105 C"):
-        model.fit_string(off, on)
+        model.fit_string(off, on, SIZES)
 
 
 def test_string_fit_takes_a_point_inside_its_bound():
     off, on = synthetic_string(fixture_terms())
     on[1][1]["e2"][on[1][1]["temp"].index(105.0)] += 20e-6
-    _, residuals = model.fit_string(off, on)
+    _, residuals = model.fit_string(off, on, SIZES)
     assert 15e-6 < residuals["junction.q2"] < 40e-6
     assert residuals["junction.q2"].temp_c == 105.0
+
+
+@pytest.mark.parametrize("shift, refused", [(2e-3, True), (2e-5, False)])
+def test_shunt_bound(shift, refused):
+    # a held E2 off by 2 mV at one level moves rx's conductance there by about 3%, and 20 uV by 3e-4 of that
+    off, on = synthetic_string(fixture_terms())
+    off[1][1]["e2"][off[1][1]["temp"].index(65.0)] += shift
+    if refused:
+        with pytest.raises(ValueError, match=r"string fixture: the fit of shunt\.gx misses a point by \d+\.\d ppm "
+                                             r"of its value at 65 C"):
+            model.fit_string(off, on, SIZES)
+    else:
+        _, residuals = model.fit_string(off, on, SIZES)
+        assert 0 < residuals["shunt.gx"] < 1e-4 / RX
+        assert residuals["shunt.gx"].temp_c == 65.0
+
+
+@pytest.mark.parametrize("units_on_bq1, refused", [(18, True), (5, True), (10, False)])
+def test_leakage_on_q1s_base_must_follow_the_count(units_on_bq1, refused):
+    # the circuit leaks from units_on_bq1 units on Q1's base while the netlist counts 9
+    off, on = synthetic_string(fixture_terms(), units={"bq1": units_on_bq1, "b2": 32})
+    if refused:
+        miss = abs(math.log(units_on_bq1 / 9))
+        with pytest.raises(ValueError, match=rf"the fit of leakage\.bq1 misses a point by {miss:.3f} ln at"):
+            model.fit_string(off, on, SIZES)
+    else:
+        _, residuals = model.fit_string(off, on, SIZES)
+        assert residuals["leakage.bq1"] == pytest.approx(math.log(10 / 9), rel=1e-3)
 
 
 def test_loop_fit_refuses_a_displaced_offset():
@@ -324,7 +497,7 @@ def test_model_bench_exits_with_the_refusal(tmp_path, monkeypatch, capsys):
     def refused(env, folder):
         off, on = synthetic_string(fixture_terms())
         on[1][1]["e2"][7] += 1e-3
-        return model.fit_string(off, on)
+        return model.fit_string(off, on, SIZES)
 
     monkeypatch.setattr(blocks, "fit", refused)
     with pytest.raises(SystemExit) as stop:
@@ -379,6 +552,9 @@ def garble(path, change):
     lambda data: data["mirror"].__setitem__("e1", "1.0"),
     lambda data: data["amplifier"].__setitem__("offset_v", [0.0, 0.0, 0.0, None]),
     lambda data: data["beta"].__setitem__("q1", [True, 0, 0, 0, 0]),
+    lambda data: data.pop("shunt"),
+    lambda data: data["units"].pop("bq1"),
+    lambda data: data["units"].__setitem__("b2", 32.5),
 ])
 def test_load_rejects_wrong_terms(saved, change):
     garble(saved, change)
@@ -409,7 +585,7 @@ def test_fit_string_rejects_missing_column():
     run = {name: [0.5, 0.6] for name in model.STRING_COLUMNS if name != "eq3"}
     run["temp"] = [0.0, 5.0]
     with pytest.raises(ValueError):
-        model.fit_string([(0.75, run), (1.0, run)], [(1.0, run)])
+        model.fit_string([(0.75, run), (1.0, run)], [(1.0, run)], SIZES)
 
 
 def test_fit_loop_rejects_one_run():
@@ -446,3 +622,64 @@ def test_cli_map_writes_every_code(tmp_path, saved):
     row = lines[129].split(",")
     assert row[0] == "128"
     assert float(row[header.index("vref_27c_v")]) == pytest.approx(closed_form(27, 128), abs=2e-6)
+
+
+# sizes read from the core's netlist
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_sizes_of_the_schematic_core():
+    sizes = blocks.core_sizes(ROOT / "cells" / "storb_core.spice")
+    assert sizes["rb_um"] == [27.5, 13.0]
+    assert sizes["r1_um"] == [27.5] * 4
+    assert sizes["units"] == {"bq1": 9, "b2": 32}
+
+
+def test_sizes_of_an_extracted_core():
+    # anonymous inner nodes, a bar split over two card lines, dummies on vss and wire capacitance
+    sizes = blocks.core_sizes(CASES / "core_extracted.spice")
+    assert sizes["rb_um"] == [27.5, 13.0]
+    assert sizes["r1_um"] == [27.5] * 4
+    assert sizes["units"] == {"bq1": 3, "b2": 4}
+
+
+@pytest.mark.parametrize("change, message", [
+    # a second RB in parallel
+    (lambda text: text.replace(".ends", "X30 b1 bq1 vss sky130_fd_pr__res_high_po_0p69 l=40\n.ends"), "2 chains"),
+    # RB's inner node tapped by a device
+    (lambda text: text.replace(".ends", "X30 vss net_7_3_2_5 e1 sky130_fd_pr__pnp_05v5_W3p40L3p40\n.ends"), "0 chains"),
+    # RB cut open
+    (lambda text: text.replace("X8 bq1 net_7_3_2_5", "X8 bq1 net_8_0_0_0"), "0 chains"),
+    (lambda text: text.replace("net_4_1_2_5 vss sky130_fd_pr__res_high_po_0p69 l=27.5\nX5",
+                               "net_4_1_2_5 vss sky130_fd_pr__res_high_po_1p41 l=27.5\nX5"), "X4 between b2 and b1"),
+    (lambda text: text.replace("\n+ l=13", ""), "X8 between b1 and bq1"),
+    (lambda text: text.replace("l=330\nX12", "l=330 m=2\nX12"), "not a plain device card"),
+    (lambda text: text.replace(" b2 e2 sky130_fd_pr__pnp", " b9 e2 sky130_fd_pr__pnp"), "base on b2"),
+    (lambda text: text.replace(".subckt storb_core", ".subckt storb_core_old"), "no complete subcircuit"),
+    (lambda text: text + text, "defined twice"),
+])
+def test_sizes_refuse_a_netlist_they_cannot_read(tmp_path, change, message):
+    path = tmp_path / "core.spice"
+    path.write_text(change((CASES / "core_extracted.spice").read_text()))
+    with pytest.raises(ValueError, match=message):
+        blocks.core_sizes(path)
+
+
+@pytest.mark.parametrize("path", [CASES / "core_garbled.spice", CASES / "absent.spice"])
+def test_sizes_refuse_a_garbled_or_missing_netlist(path):
+    with pytest.raises(ValueError):
+        blocks.core_sizes(path)
+
+
+@pytest.mark.parametrize("sizes", [
+    {"rb_um": [], "r1_um": [27.5], "units": {"bq1": 9, "b2": 32}},
+    {"rb_um": [27.5, -1.0], "r1_um": [27.5], "units": {"bq1": 9, "b2": 32}},
+    {"rb_um": [27.5], "r1_um": [float("nan")], "units": {"bq1": 9, "b2": 32}},
+    {"rb_um": [27.5], "r1_um": [27.5], "units": {"bq1": 9}},
+    {"rb_um": [27.5], "r1_um": [27.5], "units": {"bq1": 9.0, "b2": 32}},
+    {"rb_um": [27.5], "r1_um": [27.5], "units": {"bq1": True, "b2": 32}},
+])
+def test_fit_string_refuses_bad_sizes(sizes):
+    with pytest.raises(ValueError, match="core sizes"):
+        model.fit_string(*synthetic_string(fixture_terms()), sizes)
