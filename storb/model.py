@@ -35,7 +35,7 @@ SCHEMA = {
     "junction": {"q1": 6, "q2": 6, "q3": 6},
     "beta": {"q1": 5, "q2": 5},
     "leakage": {"unit": 2},
-    "resistor": {"r1": 3, "r2": 3, "r3": 3, "r4": 3, "rb": 3},
+    "resistor": {"r1": 3, "r2": 3, "g3": 3, "r4": 3, "rb": 3},
     "shunt": {"gx": 4},
     "bar": {"body_ohm_per_um": 3, "end_ohm": 3},
     "ladder": {f"closed{stage}": 4 for stage in range(STAGES)} | {f"open{stage}": 3 for stage in range(STAGES)},
@@ -270,8 +270,9 @@ class Model:
         I_R1 = (dVBE + IB1 RB - Vos) / R1,  dVBE = VEB1(IE1) - VEB2(IE2)
     and the string above B2 carries I = I_R1 - IB2 - Ix. Each net base current is the forward one less
     the base-collector leakage of every PNP unit on that base, IB1 = IE1 / (beta1 + 1) - n_bq1 L and
-    IB2 = IE2 / (beta2 + 1) - n_b2 L. Below B1, R3 and R4 scale Q3's VEB:
-        V(B1) = beta (VEB3(I3) + R4 (I_R1 + IB1)),  beta = R3 / (R3 + R4)
+    IB2 = IE2 / (beta2 + 1) - n_b2 L. Below B1, G3 (the conductance of R3, zero without it) and R4
+    scale Q3's VEB:
+        V(B1) = beta (VEB3(I3) + R4 (I_R1 + IB1)),  beta = 1 / (1 + G3 R4)
     and VREF = V(B1) + I_R1 R1 + I (R2 + R_ladder(code)).
     """
 
@@ -316,7 +317,8 @@ class Model:
                          for stage in range(STAGES))
 
     def solve(self, temp_c, code, offset_v=0.0):
-        r1, r2, r3, r4 = (self.resistor(name, temp_c) for name in ("r1", "r2", "r3", "r4"))
+        r1, r2, r4 = (self.resistor(name, temp_c) for name in ("r1", "r2", "r4"))
+        g3 = self.resistor("g3", temp_c)
         rb = self.rb(temp_c)
         ladder = self.ladder(code, temp_c)
         gain_e1 = self._term("mirror", "e1", temp_c)
@@ -326,7 +328,7 @@ class Model:
         junction = self.parameters["junction"]
         beta = self.parameters["beta"]
         leak1, leak2 = self.leakage("bq1", temp_c), self.leakage("b2", temp_c)
-        divider = r3 / (r3 + r4)
+        divider = 1 / (1 + g3 * r4)
 
         vref, current, i3 = SERVO_TARGET_V, REFERENCE_CURRENT_A, REFERENCE_CURRENT_A
         for _ in range(100):
@@ -455,6 +457,8 @@ RESIDUAL_BOUNDS = {
     "leakage": (1.0, "ln"),
     "leakage.bq1": (0.2, "ln"),
     "resistor": (1e-4, "relative"),
+    # a conductance from B1 to VSS, zero when R3 is left out; 1 nS takes 0.7 nA from B1, about 30 uV at VREF
+    "resistor.g3": (1e-9, "S"),
     "shunt": (1e-4, "relative"),
     "bar": (1e-4, "relative"),
     "ladder": (100.0, "ohm"),
@@ -558,7 +562,7 @@ def fit_string(off, on, sizes, ladder_current=REFERENCE_CURRENT_A):
 
     # resistors and leakage with the emitters off. R1 is the slope of its drop against the current
     # that reaches it, because Q2's base-collector leakage takes a share that does not scale
-    r1, r2, r3, r4, rb, leak1, leak2 = [], [], [], [], [], [], []
+    r1, r2, g3, r4, rb, leak1, leak2 = [], [], [], [], [], [], []
     for index, temp in enumerate(temps):
         currents = [string_current(level, temp) for level, _ in off]
         at = [{key: run[key][index] for key in ("rtop", "b2", "b1", "bq1", "eq3", "hold1", "hold2")}
@@ -575,11 +579,12 @@ def fit_string(off, on, sizes, ladder_current=REFERENCE_CURRENT_A):
         leak1.append(math.fsum((point["b1"] - point["bq1"]) / rb[-1] - point["hold1"] for point in at) / len(at))
         into_b1 = [(point["b2"] - point["b1"]) / slope + (point["bq1"] - point["b1"]) / rb[-1] for point in at]
         conductance = least_squares([[point["b1"], point["b1"] - point["eq3"]] for point in at], into_b1)
-        if min(conductance) <= 0:
-            raise ValueError(f"R3 or R4 is not positive at {temp} C")
-        r3.append(1 / conductance[0])
+        # the core may leave R3 out, so its conductance may be zero within the fit's noise, never below
+        if conductance[0] < -RESIDUAL_BOUNDS["resistor.g3"][0] or conductance[1] <= 0:
+            raise ValueError(f"R3's conductance or R4 is negative at {temp} C")
+        g3.append(conductance[0])
         r4.append(1 / conductance[1])
-    for term, values in (("r1", r1), ("r2", r2), ("r3", r3), ("r4", r4), ("rb", rb)):
+    for term, values in (("r1", r1), ("r2", r2), ("g3", g3), ("r4", r4), ("rb", rb)):
         fit("resistor", term, values, 3)
 
     # one unit's leakage from Q2's units on B2; the units on Q1's base must leak as many times as much

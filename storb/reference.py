@@ -39,11 +39,12 @@ def seed_cards():
     ])
 
 
-def seeded_sweep(temps, start_c, write_start, write_point):
+def seeded_sweep(temps, start_c, write_start, write_point, neighbour=True):
     """Control lines for an operating point at start_c and at every temperature of temps, each seeded from
     its neighbour on the way out from start_c: a guided start, the points above, then a guided start again
     and the points below. A DC sweep over temperature restarts every point from the fixed node sets and
-    can land on a railed solution while the circuit is live."""
+    can land on a railed solution while the circuit is live. With neighbour false every point starts from
+    the fixed node sets."""
     guide = ["foreach node " + " ".join(GUIDES), "alterparam seed_$node = {guide_$node}", "end", "reset"]
     refresh = []
     for name, (node, _) in GUIDES.items():
@@ -58,7 +59,7 @@ def seeded_sweep(temps, start_c, write_start, write_point):
             lines += [f"if $t = {start_c}", write_start, "else", write_point, "set appendwrite", "end"]
         else:
             lines += [f"if $t <> {start_c}", write_point, "set appendwrite", "end"]
-        lines += refresh + ["destroy all", "reset", "end"]
+        lines += (refresh if neighbour else []) + ["destroy all", "reset", "end"]
     return "\n".join(lines)
 
 
@@ -107,6 +108,8 @@ def deck(title, body, code, env):
         spice.netlist_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]),
         spice.bench_text("benches/drive.spice"),
         seed_cards(),
+        # the tight tolerances of drive.spice need more Newton steps than the default 100 at some points
+        ".option itl1=500",
         ".control",
         "set filetype=ascii",
         "set wr_singlescale",
@@ -140,8 +143,21 @@ def trimmed_part(env, folder, prefix="trim"):
     # the trim temperature is off the sweep's grid, so its point is written apart
     start, stop, step = SWEEP
     temps = list(range(start, stop + 1, step))
-    body = seeded_sweep(temps, TRIM_TEMP_C, f"write {prefix}_point.raw {NODES}", f"write {prefix}_sweep.raw {NODES}")
-    spice.run(deck("STORB trimmed VREF over temperature", body, result.code, env), folder, f"{prefix}_sweep")
+    # a point whose seed from its neighbour fails to converge falls back to a transient operating point;
+    # the sweep is then run again with every point started from the fixed node sets
+    try:
+        body = seeded_sweep(temps, TRIM_TEMP_C, f"write {prefix}_point.raw {NODES}",
+                            f"write {prefix}_sweep.raw {NODES}")
+        spice.run(deck("STORB trimmed VREF over temperature", body, result.code, env), folder, f"{prefix}_sweep")
+    except spice.OperatingPointError as first:
+        body = seeded_sweep(temps, TRIM_TEMP_C, f"write {prefix}_point.raw {NODES}",
+                            f"write {prefix}_sweep.raw {NODES}", neighbour=False)
+        try:
+            spice.run(deck("STORB trimmed VREF over temperature", body, result.code, env), folder,
+                      f"{prefix}_sweep_guided")
+        except spice.OperatingPointError as second:
+            raise spice.OperatingPointError(f"{first}; from the fixed node sets: {second}") from None
+        checks.append(("seeds", "every point from the fixed node sets, because a neighbour's seed failed"))
     sweep = read_points(folder / f"{prefix}_sweep.raw", live.node_names(LOOPS).values(), temps)
     checks.append(("trimmed part over temperature", live.check_vectors(sweep, LOOPS, TARGET_V)))
     # the datasheet's plot reads the sweep as a table

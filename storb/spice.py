@@ -34,6 +34,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class OperatingPointError(SimulationError):
+    pass
+
+
 def signoff_env():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in names if not os.environ.get(name)]
@@ -127,7 +131,7 @@ def run(deck, folder, name, strict=False, timeout_s=1200):
         raise SimulationError(f"{name}: " + "; ".join(failures[:5]) + f" (log in {folder / name}.log)")
     fallen = operating_point_failures(log)
     if fallen:
-        raise SimulationError(f"{name}: an operating point failed and fell back to a transient one ("
+        raise OperatingPointError(f"{name}: an operating point failed and fell back to a transient one ("
                               + "; ".join(fallen[:3]) + f"), log in {folder / name}.log")
     return log
 

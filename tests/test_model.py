@@ -36,7 +36,7 @@ def hand_set(offset_v=0.0, q3_slope=0.0, rx=None):
         },
         "beta": {"q1": [60.0, 0, 0, 0, 0], "q2": [60.0, 0, 0, 0, 0]},
         "leakage": {"unit": [-200.0, 0.0]},
-        "resistor": {"r1": [R1, 0, 0], "r2": [R2, 0, 0], "r3": [R3, 0, 0], "r4": [R4, 0, 0], "rb": [RB, 0, 0]},
+        "resistor": {"r1": [R1, 0, 0], "r2": [R2, 0, 0], "g3": [1 / R3, 0, 0], "r4": [R4, 0, 0], "rb": [RB, 0, 0]},
         "shunt": {"gx": [0.0 if rx is None else 1 / rx, 0, 0, 0]},
         "bar": {"body_ohm_per_um": [470.0, 0, 0], "end_ohm": [500.0, 0, 0]},
         "ladder": {f"closed{stage}": [CLOSED, 0, 0, 0] for stage in range(model.STAGES)}
@@ -304,7 +304,7 @@ def fixture_terms():
     parameters["resistor"]["rb"] = [R1 * sum(map(bar, SIZES["rb_um"])) / sum(map(bar, SIZES["r1_um"])), 0, 0]
     parameters["shunt"]["gx"] = list(SHUNT)
     # with the emitters off rx takes 0.2 uA from the string, and R3 must leave Q3 some of the rest
-    parameters["resistor"]["r3"] = [2 * R3, 0, 0]
+    parameters["resistor"]["g3"] = [1 / (2 * R3), 0, 0]
     return parameters
 
 
@@ -321,7 +321,7 @@ def synthetic_string(parameters, units=None, emitter_leak=0.0):
             run = {name: [] for name in model.STRING_COLUMNS}
             for temp in temps:
                 current = model.string_current(level, temp)
-                r1, r2, r3, r4, rb = (fitted.resistor(name, temp) for name in ("r1", "r2", "r3", "r4", "rb"))
+                r1, r2, g3, r4, rb = (fitted.resistor(name, temp) for name in ("r1", "r2", "g3", "r4", "rb"))
                 gx = model.polynomial(parameters["shunt"]["gx"], temp)
                 unit = model.leakage(parameters["leakage"]["unit"], temp)
                 leak1, leak2 = units["bq1"] * unit, units["b2"] * unit
@@ -348,7 +348,7 @@ def synthetic_string(parameters, units=None, emitter_leak=0.0):
                     total = current + ib1 + ib2 + ix - hold2
                     for _ in range(200):
                         eq3 = model.junction_voltage(junction["q3"], temp, i3 or 1e-6)
-                        b1 = (total + eq3 / r4) / (1 / r3 + 1 / r4)
+                        b1 = (total + eq3 / r4) / (g3 + 1 / r4)
                         i3, settled = (b1 - eq3) / r4, i3
                         if abs(i3 - settled) < 1e-17:
                             break
@@ -373,11 +373,19 @@ def synthetic_string(parameters, units=None, emitter_leak=0.0):
     return off, on
 
 
+
+def test_string_fit_takes_a_core_without_r3():
+    parameters = fixture_terms()
+    parameters["resistor"]["g3"] = [0.0, 0.0, 0.0]
+    fitted, _ = model.fit_string(*synthetic_string(parameters), SIZES)
+    assert abs(model.polynomial(fitted["resistor"]["g3"], 27)) < 1e-12
+    assert model.polynomial(fitted["resistor"]["r4"], 27) == pytest.approx(R4, rel=1e-6)
+
 def test_string_fit_recovers_its_terms():
     parameters = fixture_terms()
     fitted, residuals = model.fit_string(*synthetic_string(parameters), SIZES)
     assert model.polynomial(fitted["resistor"]["r1"], 80) == pytest.approx(R1, rel=1e-9)
-    assert model.polynomial(fitted["resistor"]["r3"], -40) == pytest.approx(2 * R3, rel=1e-6)
+    assert model.polynomial(fitted["resistor"]["g3"], -40) == pytest.approx(1 / (2 * R3), rel=1e-6)
     assert model.polynomial(fitted["resistor"]["rb"], 100) == pytest.approx(parameters["resistor"]["rb"][0], rel=1e-9)
     assert model.polynomial(fitted["ladder"]["open7"], 125) == pytest.approx(LSB * 128, rel=1e-9)
     for name in ("q1", "q2", "q3"):
@@ -631,9 +639,9 @@ CASES = ROOT / "tests" / "cases"
 
 def test_sizes_of_the_schematic_core():
     sizes = blocks.core_sizes(ROOT / "cells" / "storb_core.spice")
-    assert sizes["rb_um"] == [27.5, 13.0]
-    assert sizes["r1_um"] == [27.5] * 4
-    assert sizes["units"] == {"bq1": 9, "b2": 32}
+    assert sizes["rb_um"] == [25.2, 4.0]
+    assert sizes["r1_um"] == [25.2] * 4
+    assert sizes["units"] == {"bq1": 28, "b2": 32}
 
 
 def test_sizes_of_an_extracted_core():

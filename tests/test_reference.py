@@ -57,6 +57,16 @@ def test_seeded_sweep_visits_every_temperature_once_from_the_start():
         assert lines.count(f"alterparam seed_{name} = $&seed") == 2
 
 
+
+def test_guided_sweep_starts_every_point_from_the_node_sets():
+    temps = list(range(-40, 126, 5))
+    seeded = reference.seeded_sweep(temps, 27, "write START", "write POINT")
+    guided = reference.seeded_sweep(temps, 27, "write START", "write POINT", neighbour=False)
+    assert "$&seed" not in guided and "$&seed" in seeded
+    # the same points in the same order, only the refresh of the seeds is gone
+    strip = [line for line in seeded.splitlines() if "seed" not in line or "guide" in line]
+    assert strip == guided.splitlines()
+
 def plot(temp, vref, points=1):
     names = ["v(vref)", "v(tk)"]
     lines = ["Title: test", "Date: none", "Plotname: Operating Point", "Flags: real", "No. Variables: 2",
