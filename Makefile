@@ -70,6 +70,8 @@ trim-table:
 
 test: deps layout
 	$(PYTHON) -m pytest tests -q
+	$(SIGNOFF) extract signoff/storb_core.toml storb_core
+	$(PYTHON) tools/well_check.py build/extracted/storb_core.spice
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # offset by contributor at tt, 27 C, code 128
