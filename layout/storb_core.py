@@ -43,10 +43,10 @@ BLOCK_GAP = 3.0
 
 # resistor arrays, bars from left to right; D is a dummy with both ends on the guard ring
 RESISTOR_ARRAYS = (
-    dict(length=330, bars=("D " + "RX " * 23 + "D").split()),
-    dict(length=25.2, bars="D R1 R1 R4 RB R1 R1 D".split()),
-    dict(length=4, bars="D RBT D".split()),
-    dict(length=87.3, bars="D R2 R2 R2 R2 R2 R2 R2 R2 R2 D".split()),
+    dict(length=330, bars="D R3 R3 R3 R3 R3 R3 R3 R3 R3 R3 R3 R3 R3 D".split()),
+    dict(length=27.5, bars="D R4 R1 RB R4 R1 RB R4 R1 RB R4 R1 D".split()),
+    dict(length=13, bars="D RBT D".split()),
+    dict(length=83, bars="D R2 R2 R2 R2 R2 R2 R2 R2 R2 D".split()),
 )
 
 # series chains, units taken in the order of the bars: group, first net, last net
@@ -56,24 +56,21 @@ CHAINS = (
     ("RB", "b1", "rbt"),
     ("RBT", "rbt", "bq1"),
     ("R4", "b1", "eq3"),
-    ("RX", "e2", "b2"),
+    ("R3", "b1", "vss"),
 )
 
-# Q1 at the centre of Q2 and a ring of dummies; Q3 takes one place in the ring, and the units L
-# with emitter and base on Q1's base balance Q2's collector-base leakage
+# Q1 at the centre of Q2 and a ring of dummies; Q3 takes one place in the ring
 PNP_ROWS = (
-    "D L L L L L L D",
-    "L Q2 Q2 Q2 Q2 Q2 Q2 L",
-    "L Q2 Q2 Q2 Q2 Q2 Q2 L",
-    "L Q2 Q2 Q1 Q1 Q2 Q2 Q3",
-    "L Q2 Q2 Q1 Q1 Q2 Q2 L",
-    "L Q2 Q2 Q2 Q2 Q2 Q2 L",
-    "L Q2 Q2 Q2 Q2 Q2 Q2 L",
-    "D L L L L L L L",
+    "D D D D D D D D",
+    "D Q2 Q2 Q2 Q2 Q2 Q2 D",
+    "D Q2 Q2 Q2 Q2 Q2 Q2 D",
+    "D Q2 Q2 Q1 Q1 Q2 Q2 Q3",
+    "D Q2 Q2 Q1 Q1 Q2 Q2 D",
+    "D Q2 Q2 Q2 Q2 Q2 Q2 D",
+    "D Q2 Q2 Q2 Q2 Q2 Q2 D",
+    "D D D D D D D D",
 )
-PNP_NETS = {"Q1": ("e1", "bq1"), "Q2": ("e2", "b2"), "Q3": ("eq3", "vss"), "L": ("bq1", "bq1")}
-# height of the emitter's own met1 in the kit's cell
-PNP_EMITTER = 3.35
+PNP_NETS = {"Q1": ("e1", "bq1"), "Q2": ("e2", "b2"), "Q3": ("eq3", "vss")}
 # met3 track heights inside a PNP cell: bases on the edges of the base ring, emitters over the emitter
 PNP_TRACKS = {"bq1": 1.125, "e2": 2.3, "e1": 3.35, "eq3": 4.4, "b2": 5.575}
 
@@ -332,16 +329,10 @@ def draw_pnps(top, pnp, left):
                 rect(top, LI, x0 + 0.4, y0 + 1.9, x0 + 1.8, y0 + 2.3)
                 continue
             emitter, base_net = PNP_NETS[kind]
-            if emitter == base_net:
-                # emitter strapped to the base contact in met2, inside the cell
-                by = y0 + PNP_TRACKS[base_net]
-                via1(top, cx, y0 + PNP_EMITTER)
-                vline(top, cx, by, y0 + PNP_EMITTER)
-            else:
-                ey = y0 + PNP_TRACKS[emitter]
-                via1(top, cx, ey)
-                via2(top, cx, ey)
-                users[emitter].append((r, cx))
+            ey = y0 + PNP_TRACKS[emitter]
+            via1(top, cx, ey)
+            via2(top, cx, ey)
+            users[emitter].append((r, cx))
             if base_net == "vss":
                 rect(top, LI, x0 + 0.4, y0 + 5.4, x0 + 1.2, y0 + 5.7)
             else:

@@ -639,9 +639,9 @@ CASES = ROOT / "tests" / "cases"
 
 def test_sizes_of_the_schematic_core():
     sizes = blocks.core_sizes(ROOT / "cells" / "storb_core.spice")
-    assert sizes["rb_um"] == [25.2, 4.0]
-    assert sizes["r1_um"] == [25.2] * 4
-    assert sizes["units"] == {"bq1": 28, "b2": 32}
+    assert sizes["rb_um"] == [27.5, 27.5, 27.5, 13.0]
+    assert sizes["r1_um"] == [27.5] * 4
+    assert sizes["units"] == {"bq1": 4, "b2": 32}
 
 
 def test_sizes_of_an_extracted_core():

@@ -117,3 +117,72 @@ The first post scripts exited with status 1 on a dead operating point. signoff t
 ## Load bench read before the core had settled
 
 The first load bench read VREF 25 to 40 µs after power-up and found it 1.1 mV above the start-up bench's final value at tt (`signoff sim ... load`). After the 1% band is reached the filtered mirror line still moves VREF by about a millivolt, with a time constant near 10 µs. The bench now reads 70 to 75 µs after the ramp starts and 45 µs after LATCH, where VREF is within 0.05 mV of the start-up bench's operating point at tt and ff_hot and 0.3 mV at ss_cold. The datasheet's tester flow waits 100 µs before the reading.
+
+## Curvature correction: the choice
+
+After the one-point trim the box at tt was the bow of VBE3, 4.7 mV over -40 to 125 C (23.5 ppm/C), a quadratic term of -0.63 µV/K² (scratch runs of the whole reference, codes 0 and 255 mixed to 1.200 V at 27 C). By hand, VBE3 carries -(XTI - m)·VT·ln(T/T0), with the kit's XTI of 5. For the curvature only the second-order part of the current's growth counts, m = 2u - u² for a current that rises as (T - Tx) with u = T0/(T0 - Tx). Q3 ran at I less the CTAT share of R3, u = 1.93 and m = 0.13, so β·(5 - 0.13) = 4.7 VT units, 0.68 µV/K² against the 0.63 measured.
+
+The two ways of the plan were weighed first.
+
+- A share of R2 in a second resistor type, sized from TC1 and TC2, needs about 233 kΩ of n-diffusion (TC1 1405 ppm/C against 514), or n-well, which Magic's tech does not extract. It adds a slope at 27 C of about 200 µV/K that K cancels, and a 12% spread of the second type's TC leaves about 2.4 mV at a corner, which the one-point trim never sees.
+- A PNP at a temperature-independent current against Q3 needs a current of VREF/R. Without a mirror output the only such current is (VREF - VBE4)/R, which rises almost as PTAT (u = 1.14), so Q4 and Q3 differ by less than one VT unit and the difference needs a gain near 4. Drawn from B2 through Rc its DC part, about 100 mV, passes that gain to VREF as well.
+
+The correction that went in is a third one from the same family, a VBE difference between two PNPs of the string at currents of different type, with no extra device. A resistor rx from Q2's emitter to its base (23 bars of 330 µm, 3.59 MΩ at 27 C) takes Ix = VEB2/Rx out of Q2's share of the mirror current and returns it into B2. Ix falls with temperature (206, 162 and 96 nA at -40, 27 and 125 C in the model fitted to that first sizing) while the mirror current rises, so Q2's emitter current IE - Ix is a strongly super-PTAT current. Two terms follow, both convex:
+
+    VREF = VEB3 + K·VT·ln(8·IE/(IE - Ix)) - Ix·(R2 + Rtrim) + ...
+
+By hand, with the kit's VBE law and the follower's current I_R1 - Ix fed back to both emitters, the two terms rise 2.2 mV above their tangent at -40 C and 2.75 mV at 125 C, against a bow of -2.8 and -5.0 mV, which leaves about 2 mV. The fitted model gives 2.46 and 3.04 mV for the dVBE term and 0.46 and 0.80 mV for the R2 term (model bench at tt on the first sizing of the correction, with R3 still in). Their slopes at 27 C cancel (-279 and +280 µV/K), so the zero-TC voltage does not move, which the VREF/R scheme cannot offer: a T·ln T correction carries a slope of its own and lowers V0 towards the kit's EG of 1.125 V, below 1.200 V. The whole reference in scratch runs then trims to a 0.6 to 0.7 mV box at tt.
+
+The correction is set by VT and by resistor ratios of one material: Ix/IE scales as R1/Rx. With rx two bars shorter (21, -9%) the trimmed box at tt rose from 7.0 to 14.6 ppm/C, two bars longer (25) gave 6.7 (scratch runs, final sizes otherwise), so rx and R1 are drawn from the same res_high_po bar. No resistor TC is used, so no run with a TC moved by its sigma applies.
+
+With the bow gone, VBE3 needs no divider to place V0 at 1.200 V. R3 (2 MΩ, 0.36 µA to VSS) was taken out, R4 is one unit, and Q3 takes the whole string current. Because Ix leaves R2 and the ladder, R1 went from 27.5 to 25.2 µm units to keep the step at 0.61 mV.
+
+Q2's emitter current is now IE - Ix while Q1's is IE, so the base currents no longer match, and the compensation by RB had to be set again. The PNPs' beta is 16.6·sw_nw_rs_mult^0.95 in the kit, and the multiplier goes with the MOS corner file from 0.42 (sf) to 1.9 (fs), beta 6 to 23. RB was chosen so that V0 stays put over that range: with RB 12.4 kΩ V0 moved 6.7 mV from beta at sf to beta at fs, with 18.9 kΩ 1.7 mV (scratch runs with tt devices and only the multiplier changed). RB is one unit and a 4 µm piece, about 15 kΩ, which balanced the trimmed box over the corners: 5.6 ppm/C at tt, 6.2 at ss_cold, 6.9 at ff_hot, 8.7 at sf_cold and 10.9 at fs_hot in scratch runs.
+
+Q2's 32 units leak about 4.6 nA from B2 to the substrate at 125 C, which lifted the trimmed curve by 0.4 mV between 115 and 125 C. The review's balance, collector-base area on Q1's base behind RB at 0.76 of Q2's area, went in as 24 ring units with emitter on base. With the RB of the first cut (47 kΩ) 12 such units had overcompensated by 1 mV at 125 C, but at the final RB the 24 units leave 0.07 mV between 115 and 125 C at tt.
+
+## Curvature correction: attempts that were not kept
+
+- A fourth PNP, Q4, as a diode with Rc (eight 27.5 µm units) from B2 to its emitter, biased by Ix alone. The quadratic term fell from -633 to -90 nV/C², but (VB2 - VBE4) was 103 mV at 27 C, so Ix was 0.95 µA: R2 and the ladder carried twice the string current, the step doubled and VREF was 1.46 V at code 0. A Newton search over R2, Rc and R4 to bring VREF back moved V0 up to 1.28 V and did not converge. To bring the DC part down Q4 would need about 30 times Q3's current density.
+- Q4 with its base on B2, fed from the tail node through 0.93 MΩ, with Rc from its emitter to E2. The sign was right, but the 1 µA fed to Q4 starved the pair's tail, and a tail-fed current small enough to leave the pair alone needs 5 to 30 MΩ.
+- A CTAT share of Q2's emitter current to VSS (3.7 MΩ from E2 to VSS). The box left after the best line fell to 1.6 mV, but V0 rose to 1.50 V, and with β lowered to 0.79 to bring it back Q3 was nearly starved (VB1 - VBE3 turning negative below -40 C) and V0 moved 32 mV between ss and ff, because the unbalanced base currents now follow the PNPs' beta. Returning the share into B2 instead of VSS gives the second term, whose slope cancels the first, and is the version that went in.
+
+## The pair's well estimate and LVS
+
+The review asked for the 700 fF estimate of the pair's well to move from `storb_loops` into `storb_core`'s schematic, so that the extracted runs stop counting it twice. signoff's LVS then failed: "the schematic holds ideal elements, which can't be drawn: cw", and Magic's sky130 tech has no device for an n-well over the substrate. The estimate was taken out of `storb_loops`, so the extracted runs count Magic's well (1017 fF) once, and `tools/well_check.py` checks in `make test` that the extracted core still carries at least 0.7 pF from the tail to VSS. Schematic runs now have no well capacitance on the tail. The item is in `signoff/pending` with a `tool:` reason.
+
+## Trim sweep at ss_cold
+
+With the corrected core the trim bench at ss_cold stopped: at 35 C, code 121, the operating point seeded from the 30 C point failed Newton, gmin and source stepping, and ngspice fell back to a transient one, which every run now refuses. The same point started from the fixed node sets also failed with the default 100 Newton steps, and converged with 500. The trim deck sets itl1 to 500, and a sweep in which a neighbour's seed fails is run again with every point started from the fixed node sets.
+
+## The model without R3
+
+The model fitted R3 and R4 from the conductances into B1 and stopped with "R3 or R4 is not positive" once R3 was left out, because the fitted conductance of a missing resistor is zero within noise. The model now carries R3 as its conductance G3, which may be zero, with an absolute bound of 1 nS on its residual (1 nS takes 0.7 nA from B1, about 30 µV at VREF).
+
+## The amplifier's systematic offset
+
+The review read the trimmed slope at the sf and fs crossings as K·Vos/T0 of an input offset that follows the NMOS/PMOS skew. Measured directly, V(E1) - V(E2) of the closed reference is 0.89 mV at -40 C, 1.19 mV at 27 C and 1.75 mV at 125 C, and stays within 0.05 mV of that at tt, ss, ff, sf and fs and at 3.0 and 3.6 V (a scratch deck with one operating point a temperature, schematic core; the core bench now prints it as amp_offset_mv). By hand, V(d2) is the VGS of the 5/32 load stack in strong inversion at 0.49 µA, 1.05 V, and V(d1) is M5's VGS in weak inversion at 0.98 µA, 0.77 V. The 0.28 V difference through the pair's and the load's output conductance (35.6 and 2.8 nS) against the pair's 9.07 µS gives 1.22 mV, against 1.19 mV simulated. Both VGS are NMOS, so the skew moves them alike. The slope at sf and fs came from the PNPs' beta (see above), not from the offset.
+
+Three attempts to remove the offset were made and not kept.
+
+- M5 built from two strings of the load's 5/16 + 5/16 unit at the load's current density. The offset stayed within 11 µV at every process corner, 3.0 and 3.6 V and -40 to 125 C, and its random part did not grow (0.604 mV sigma over 30 seeds). But the second stage's gm fell from 18.0 to 7.6 µS, the path from the follower's current through the second-stage load into the gate node gained about 8 dB, and at ff_hot pm_local fell to 27.6°, pm_global to 18.0° and the peaking rose to 10.1 dB.
+- The same with larger Miller capacitors and nulling resistors, half the second-stage current, wider loads and shorter loads, about 40 variants. The best, 5/10 loads, gave pm_global 41.9° at ff_hot, but shorter loads raise the random offset (0.82 mV sigma with 5/8). The path's gain scales as the load's overdrive over the tail current, which neither current nor width changes.
+- The same with the second-stage load's gate filtered near 25 kHz (50 × 50 µm) and a 190 kΩ nulling resistor. pm_global came back to 49.6° at ff_hot, but start-up took 28.5 µs at ss_cold with a 0.6 V overshoot, the code-step dip reached 299 mV, and PSRR at 100 kHz fell to 38.2 dB at ff_hot.
+
+The offset row stays open with these attempts. Because the offset does not move with process, the trim and the curvature correction take it in with the rest of the string.
+
+## Temperature sweeps of the whole reference
+
+Under ngspice's compatibility mode (ngbehavior=hsa), no point of a `dc temp` sweep of the whole reference converged from the point before: every point started again from the fixed node sets with gmin stepping. At fs, 3.6 V, code 0 that fresh start reached railed solutions from 71 C while the circuit was live there, so the core bench printed no figures. The core and trim benches now solve one operating point a temperature, outward from 27 C, each seeded from its neighbour through `alterparam` and `reset`, and `destroy all` after each point keeps the resets from slowing down (1.8 s a point without it late in a run).
+
+## Model fixtures at fs, 3.0 V
+
+The string fixture tied the mirror and start-up off with every pin on VDDA, so several of their bias nodes were held only by leakage. At fs, 3.0 V near 100 C, where the mirror's nb node collapses, the sweep lost its operating point, gmin and source stepping failed, and ngspice used the end of a transient. The points after it were 1 to 4 mV off, the fit took them (Q2's VEB residual 2.3 mV), and the model missed the transistors by 13 mV at 125 C. The fixture now sinks 1 µA from the mirror's input and ties the start-up's gate and k low, starts every sweep from node sets, and a transient fallback is an error in every run. The fit refuses a term whose largest residual exceeds its bound, and names the fixture, the term and the temperature.
+
+## Model of the corrected core
+
+The unchanged model refused the core with rx: with the emitters off rx draws V(B2)/Rx, about 0.25 µA, from B2 into the held E2, R1's fit missed by 9481 ppm, and with the checks bypassed the model missed the transistors by 5.8 mV at 90 C. The fixture now holds the emitters through ammeters, the fit takes that current out of R1's and fits Rx from it, and the fixture's dVBE check expects VT·ln(8·IE/(IE - Ix)). RB's bars and the PNP counts on each base are now read from the core netlist that the fixtures simulate, after the model had taken RB 2.4 times too large from fixed lengths. Q3 is fitted on the runs with the emitters on, because with them off rx leaves Q3 near 11 nA at -40 C, where its junction fit missed its 150 µV bound.
+
+## A small agreement read as a unit slip
+
+The load bench's agreement is a few tens of µV at tt, and sign-off took a worst value that far below the 1.5 mV limit for one printed in volts, so the bench alone at tt gave no figure. The bench lists the figure as printed, and fails instead if any reading equals the model's value exactly.
