@@ -118,34 +118,24 @@ The first post scripts exited with status 1 on a dead operating point. signoff t
 
 The first load bench read VREF 25 to 40 µs after power-up and found it 1.1 mV above the start-up bench's final value at tt (`signoff sim ... load`). After the 1% band is reached the filtered mirror line still moves VREF by about a millivolt, with a time constant near 10 µs. The bench now reads 70 to 75 µs after the ramp starts and 45 µs after LATCH, where VREF is within 0.05 mV of the start-up bench's operating point at tt and ff_hot and 0.3 mV at ss_cold. The datasheet's tester flow waits 100 µs before the reading.
 
-## Curvature correction: the choice
+## Curvature correction
 
-After the one-point trim the box at tt was the bow of VBE3, 4.7 mV over -40 to 125 C (23.5 ppm/C), a quadratic term of -0.63 µV/K² (scratch runs of the whole reference, codes 0 and 255 mixed to 1.200 V at 27 C). By hand, VBE3 carries -(XTI - m)·VT·ln(T/T0), with the kit's XTI of 5. For the curvature only the second-order part of the current's growth counts, m = 2u - u² for a current that rises as (T - Tx) with u = T0/(T0 - Tx). Q3 ran at I less the CTAT share of R3, u = 1.93 and m = 0.13, so β·(5 - 0.13) = 4.7 VT units, 0.68 µV/K² against the 0.63 measured.
+After the one-point trim the box at tt is the bow of VBE3, 4.7 mV over -40 to 125 C (23.5 ppm/C), a quadratic term of -0.63 µV/K² (scratch runs of the whole reference, codes 0 and 255 mixed to 1.200 V at 27 C). By hand, VBE3 carries -(XTI - m)·VT·ln(T/T0), with the kit's XTI of 5. For the curvature only the second-order part of the current's growth counts, m = 2u - u² for a current that rises as (T - Tx) with u = T0/(T0 - Tx). Q3 runs at I less the CTAT share of R3, u = 1.93 and m = 0.13, so β·(5 - 0.13) = 4.7 VT units, 0.68 µV/K² against the 0.63 measured.
 
 The two ways of the plan were weighed first.
 
 - A share of R2 in a second resistor type, sized from TC1 and TC2, needs about 233 kΩ of n-diffusion (TC1 1405 ppm/C against 514), or n-well, which Magic's tech does not extract. It adds a slope at 27 C of about 200 µV/K that K cancels, and a 12% spread of the second type's TC leaves about 2.4 mV at a corner, which the one-point trim never sees.
-- A PNP at a temperature-independent current against Q3 needs a current of VREF/R. Without a mirror output the only such current is (VREF - VBE4)/R, which rises almost as PTAT (u = 1.14), so Q4 and Q3 differ by less than one VT unit and the difference needs a gain near 4. Drawn from B2 through Rc its DC part, about 100 mV, passes that gain to VREF as well.
+- A PNP at a temperature-independent current against Q3 needs a current of VREF/R. Without a mirror output the only such current is (VREF - VBE4)/R, which rises almost as PTAT (u = 1.14), so Q4 and Q3 differ by less than one VT unit and the difference needs a gain near 4. A T·ln T correction also carries a slope of its own at 27 C, so it lowers the zero-TC voltage towards the kit's EG of 1.125 V, below 1.200 V, and the string then needs a VBE gain above one.
 
-The correction that went in is a third one from the same family, a VBE difference between two PNPs of the string at currents of different type, with no extra device. A resistor rx from Q2's emitter to its base (23 bars of 330 µm, 3.59 MΩ at 27 C) takes Ix = VEB2/Rx out of Q2's share of the mirror current and returns it into B2. Ix falls with temperature (206, 162 and 96 nA at -40, 27 and 125 C in the model fitted to that first sizing) while the mirror current rises, so Q2's emitter current IE - Ix is a strongly super-PTAT current. Two terms follow, both convex:
+Three corrections were simulated. None is in the design; the rows trim_tc_typical, trim_tc_corners and core_box stay open with them.
 
-    VREF = VEB3 + K·VT·ln(8·IE/(IE - Ix)) - Ix·(R2 + Rtrim) + ...
+- A fourth PNP, Q4, as a diode with Rc (eight 27.5 µm units, 108 kΩ) from B2 to its emitter, biased by the current it draws. The quadratic term fell from -633 to -90 nV/C², but (VB2 - VBE4) was 103 mV at 27 C, so Q4 drew 0.95 µA from B2: R2 and the ladder carried twice the string current, the trim step doubled and VREF was 1.46 V at code 0. A Newton search over R2, Rc and R4 to bring VREF back moved V0 up to 1.28 V and did not converge. Bringing the DC part down would need Q4 at about 30 times Q3's current density.
+- A CTAT share of Q2's emitter current to VSS (3.7 MΩ from E2 to VSS). Q2 then runs at a super-PTAT current and dVBE = VT·ln(8·IE/(IE - Ix)) gains a convex term through K. The box left after the best line fell to 1.6 mV, but V0 rose to 1.50 V. With β lowered to 0.79 to bring it back, Q3 was nearly starved (VB1 - VBE3 turning negative below -40 C), and V0 moved 32 mV between ss and ff through the PNPs' beta, which sets the now unequal base currents.
+- The same share returned into B2: rx across Q2's emitter and base (23 bars of 330 µm, 3.59 MΩ), which takes Ix = VEB2/Rx (206, 162 and 96 nA at -40, 27 and 125 C) out of Q2's emitter current and out of R2 and the ladder. Both terms are convex, and their slopes at 27 C cancel (-279 and +280 µV/K, from the model fitted to it), so V0 stayed put and R3 could go. By hand, with the kit's VBE law and the follower's current I_R1 - Ix fed back to both emitters, the two terms rise 2.2 mV above their tangent at -40 C and 2.75 mV at 125 C, against a bow of -2.8 and -5.0 mV. With RB set again (one unit and a 4 µm piece) so that V0 held within 2 mV while the PNPs' beta moved from its sf to its fs corner (6 to 23), R1 at 25.2 µm units for the 0.61 mV step and 24 leakage units on Q1's base, the extracted core trimmed to 6.2, 8.1 and 7.9 ppm/C at tt, ss_cold and ff_hot, and its core box was 1.40 mV (`signoff sim signoff/storb.toml trim core --corner tt,ss_cold,ff_hot`). It was taken out again, because VREF now follows the mirror's absolute current: a change of the emitter current by a fraction δ moves dVBE by VT·δ·x/(1 - x), 54 mV per unit at tt and 76 at ss_cold, through K. In the `signoff run` of the change, start-up took 19.1 µs at tt against 12.1 before, and at ss_cold VREF ended the start-up bench 1.8 mV from its operating point, so the bench gave no figures, because the trim drivers' supply recovers with a time constant near 100 µs and the switch gates inject about 25 nA into the ladder while it does. PSRR at 10 Hz fell from 72.3 to 54.4 dB at ss_cold, where the mirror's outputs follow VDDA by about 2%/V. With the drivers' supply held at VDDA until the start-up releases (a scratch change of storb_trim), start-up at ss_cold took 25.3 µs and the code-step dip reached 86 mV at tt and 112 mV at ss_cold (`signoff sim ... startup --schematic`). With rx twice as long the PSRR loss halved (58.3 dB at ss_cold) but the start-up bench at ss_cold still ended 1.2 mV from its operating point.
 
-By hand, with the kit's VBE law and the follower's current I_R1 - Ix fed back to both emitters, the two terms rise 2.2 mV above their tangent at -40 C and 2.75 mV at 125 C, against a bow of -2.8 and -5.0 mV, which leaves about 2 mV. The fitted model gives 2.46 and 3.04 mV for the dVBE term and 0.46 and 0.80 mV for the R2 term (model bench at tt on the first sizing of the correction, with R3 still in). Their slopes at 27 C cancel (-279 and +280 µV/K), so the zero-TC voltage does not move, which the VREF/R scheme cannot offer: a T·ln T correction carries a slope of its own and lowers V0 towards the kit's EG of 1.125 V, below 1.200 V. The whole reference in scratch runs then trims to a 0.6 to 0.7 mV box at tt.
+This correction is the cheapest of the three in area and current, and it needs an emitter current that settles with VREF, not 10 µs later through the gf filter, and a mirror that holds its outputs against VDDA at ss_cold. Both are the start-up and supply-rejection work that follows.
 
-The correction is set by VT and by resistor ratios of one material: Ix/IE scales as R1/Rx. With rx two bars shorter (21, -9%) the trimmed box at tt rose from 7.0 to 14.6 ppm/C, two bars longer (25) gave 6.7 (scratch runs, final sizes otherwise), so rx and R1 are drawn from the same res_high_po bar. No resistor TC is used, so no run with a TC moved by its sigma applies.
-
-With the bow gone, VBE3 needs no divider to place V0 at 1.200 V. R3 (2 MΩ, 0.36 µA to VSS) was taken out, R4 is one unit, and Q3 takes the whole string current. Because Ix leaves R2 and the ladder, R1 went from 27.5 to 25.2 µm units to keep the step at 0.61 mV.
-
-Q2's emitter current is now IE - Ix while Q1's is IE, so the base currents no longer match, and the compensation by RB had to be set again. The PNPs' beta is 16.6·sw_nw_rs_mult^0.95 in the kit, and the multiplier goes with the MOS corner file from 0.42 (sf) to 1.9 (fs), beta 6 to 23. RB was chosen so that V0 stays put over that range: with RB 12.4 kΩ V0 moved 6.7 mV from beta at sf to beta at fs, with 18.9 kΩ 1.7 mV (scratch runs with tt devices and only the multiplier changed). RB is one unit and a 4 µm piece, about 15 kΩ, which balanced the trimmed box over the corners: 5.6 ppm/C at tt, 6.2 at ss_cold, 6.9 at ff_hot, 8.7 at sf_cold and 10.9 at fs_hot in scratch runs.
-
-Q2's 32 units leak about 4.6 nA from B2 to the substrate at 125 C, which lifted the trimmed curve by 0.4 mV between 115 and 125 C. The review's balance, collector-base area on Q1's base behind RB at 0.76 of Q2's area, went in as 24 ring units with emitter on base. With the RB of the first cut (47 kΩ) 12 such units had overcompensated by 1 mV at 125 C, but at the final RB the 24 units leave 0.07 mV between 115 and 125 C at tt.
-
-## Curvature correction: attempts that were not kept
-
-- A fourth PNP, Q4, as a diode with Rc (eight 27.5 µm units) from B2 to its emitter, biased by Ix alone. The quadratic term fell from -633 to -90 nV/C², but (VB2 - VBE4) was 103 mV at 27 C, so Ix was 0.95 µA: R2 and the ladder carried twice the string current, the step doubled and VREF was 1.46 V at code 0. A Newton search over R2, Rc and R4 to bring VREF back moved V0 up to 1.28 V and did not converge. To bring the DC part down Q4 would need about 30 times Q3's current density.
-- Q4 with its base on B2, fed from the tail node through 0.93 MΩ, with Rc from its emitter to E2. The sign was right, but the 1 µA fed to Q4 starved the pair's tail, and a tail-fed current small enough to leave the pair alone needs 5 to 30 MΩ.
-- A CTAT share of Q2's emitter current to VSS (3.7 MΩ from E2 to VSS). The box left after the best line fell to 1.6 mV, but V0 rose to 1.50 V, and with β lowered to 0.79 to bring it back Q3 was nearly starved (VB1 - VBE3 turning negative below -40 C) and V0 moved 32 mV between ss and ff, because the unbalanced base currents now follow the PNPs' beta. Returning the share into B2 instead of VSS gives the second term, whose slope cancels the first, and is the version that went in.
+The review's leakage balance, collector-base area on Q1's base behind RB, belongs with the correction. On the uncorrected core Q2's leakage lifts the drooping hot end, and five balancing units raised the trimmed box at ff_hot from 24.5 to 26.4 ppm/C and left tt at 23.5 (scratch runs), so none was added. With the rx correction and its smaller RB, 24 units (the review's 0.76 of Q2's area) left 0.07 mV between 115 and 125 C at tt.
 
 ## The pair's well estimate and LVS
 
@@ -153,15 +143,15 @@ The review asked for the 700 fF estimate of the pair's well to move from `storb_
 
 ## Trim sweep at ss_cold
 
-With the corrected core the trim bench at ss_cold stopped: at 35 C, code 121, the operating point seeded from the 30 C point failed Newton, gmin and source stepping, and ngspice fell back to a transient one, which every run now refuses. The same point started from the fixed node sets also failed with the default 100 Newton steps, and converged with 500. The trim deck sets itl1 to 500, and a sweep in which a neighbour's seed fails is run again with every point started from the fixed node sets.
+With the rx correction in, the trim bench at ss_cold stopped: at 35 C, code 121, the operating point seeded from the 30 C point failed Newton, gmin and source stepping, and ngspice fell back to a transient one, which every run now refuses. The same point started from the fixed node sets also failed with the default 100 Newton steps, and converged with 500. The trim deck sets itl1 to 500, and a sweep in which a neighbour's seed fails is run again with every point started from the fixed node sets.
 
 ## The model without R3
 
-The model fitted R3 and R4 from the conductances into B1 and stopped with "R3 or R4 is not positive" once R3 was left out, because the fitted conductance of a missing resistor is zero within noise. The model now carries R3 as its conductance G3, which may be zero, with an absolute bound of 1 nS on its residual (1 nS takes 0.7 nA from B1, about 30 µV at VREF).
+The model fitted R3 and R4 from the conductances into B1 and stopped with "R3 or R4 is not positive" once the rx correction left R3 out, because the fitted conductance of a missing resistor is zero within noise. The model now carries R3 as its conductance G3, which may be zero, with an absolute bound of 1 nS on its residual (1 nS takes 0.7 nA from B1, about 30 µV at VREF).
 
 ## The amplifier's systematic offset
 
-The review read the trimmed slope at the sf and fs crossings as K·Vos/T0 of an input offset that follows the NMOS/PMOS skew. Measured directly, V(E1) - V(E2) of the closed reference is 0.89 mV at -40 C, 1.19 mV at 27 C and 1.75 mV at 125 C, and stays within 0.05 mV of that at tt, ss, ff, sf and fs and at 3.0 and 3.6 V (a scratch deck with one operating point a temperature, schematic core; the core bench now prints it as amp_offset_mv). By hand, V(d2) is the VGS of the 5/32 load stack in strong inversion at 0.49 µA, 1.05 V, and V(d1) is M5's VGS in weak inversion at 0.98 µA, 0.77 V. The 0.28 V difference through the pair's and the load's output conductance (35.6 and 2.8 nS) against the pair's 9.07 µS gives 1.22 mV, against 1.19 mV simulated. Both VGS are NMOS, so the skew moves them alike. The slope at sf and fs came from the PNPs' beta (see above), not from the offset.
+The review read the trimmed slope at the sf and fs crossings as K·Vos/T0 of an input offset that follows the NMOS/PMOS skew. Measured directly, V(E1) - V(E2) of the closed reference is 0.89 mV at -40 C, 1.19 mV at 27 C and 1.75 mV at 125 C, and stays within 0.05 mV of that at tt, ss, ff, sf and fs and at 3.0 and 3.6 V (a scratch deck with one operating point a temperature, schematic core; the core bench now prints it as amp_offset_mv). By hand, V(d2) is the VGS of the 5/32 load stack in strong inversion at 0.49 µA, 1.05 V, and V(d1) is M5's VGS in weak inversion at 0.98 µA, 0.77 V. The 0.28 V difference through the pair's and the load's output conductance (35.6 and 2.8 nS) against the pair's 9.07 µS gives 1.22 mV, against 1.19 mV simulated. Both VGS are NMOS, so the skew moves them alike. The slope at sf and fs comes from the PNPs' beta, which the kit sets from sw_nw_rs_mult in the MOS corner file (0.42 at sf, 1.9 at fs, beta 16.6·mult^0.95). At sf a Q2 unit's beta falls from 11.9 to 6.05 at 27 C, the drop across RB doubles from 3.08 to 6.03 mV and B2 - B1 rises from 56.39 to 59.29 mV, which leaves the untrimmed VREF 7.6 mV high with -17 µV/C against tt; after a one-point trim that is about -42 µV/C, the review's -44.6. The offset's own slope differs from tt by 0.17 µV/C in the same run. RB compensates the base currents at one beta only. With the rx correction, RB chosen for a V0 that holds over beta cut the spread to 2 mV; without it the slope stays.
 
 Three attempts to remove the offset were made and not kept.
 
@@ -179,9 +169,9 @@ Under ngspice's compatibility mode (ngbehavior=hsa), no point of a `dc temp` swe
 
 The string fixture tied the mirror and start-up off with every pin on VDDA, so several of their bias nodes were held only by leakage. At fs, 3.0 V near 100 C, where the mirror's nb node collapses, the sweep lost its operating point, gmin and source stepping failed, and ngspice used the end of a transient. The points after it were 1 to 4 mV off, the fit took them (Q2's VEB residual 2.3 mV), and the model missed the transistors by 13 mV at 125 C. The fixture now sinks 1 µA from the mirror's input and ties the start-up's gate and k low, starts every sweep from node sets, and a transient fallback is an error in every run. The fit refuses a term whose largest residual exceeds its bound, and names the fixture, the term and the temperature.
 
-## Model of the corrected core
+## Model of the rx correction
 
-The unchanged model refused the core with rx: with the emitters off rx draws V(B2)/Rx, about 0.25 µA, from B2 into the held E2, R1's fit missed by 9481 ppm, and with the checks bypassed the model missed the transistors by 5.8 mV at 90 C. The fixture now holds the emitters through ammeters, the fit takes that current out of R1's and fits Rx from it, and the fixture's dVBE check expects VT·ln(8·IE/(IE - Ix)). RB's bars and the PNP counts on each base are now read from the core netlist that the fixtures simulate, after the model had taken RB 2.4 times too large from fixed lengths. Q3 is fitted on the runs with the emitters on, because with them off rx leaves Q3 near 11 nA at -40 C, where its junction fit missed its 150 µV bound.
+The model now carries rx, Ix = VEB2(T, IE2)/Rx with IE2 = IE - Ix solved together, Q2's base current at IE2, R2 and the ladder at I_R1 - IB2 - Ix, and the leakage of every unit on each base; with no rx in the core the term is zero. The unchanged model refused the core with rx: with the emitters off rx draws V(B2)/Rx, about 0.25 µA, from B2 into the held E2, R1's fit missed by 9481 ppm, and with the checks bypassed the model missed the transistors by 5.8 mV at 90 C. The fixture now holds the emitters through ammeters, the fit takes that current out of R1's and fits Rx from it, and the fixture's dVBE check expects VT·ln(8·IE/(IE - Ix)). RB's bars and the PNP counts on each base are now read from the core netlist that the fixtures simulate, after the model had taken RB 2.4 times too large from fixed lengths. Q3 is fitted on the runs with the emitters on, because with them off rx leaves Q3 near 11 nA at -40 C, where its junction fit missed its 150 µV bound.
 
 ## A small agreement read as a unit slip
 
