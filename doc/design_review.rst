@@ -1,7 +1,7 @@
 STORB design review
 ===================
 
-The plan was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review found R1 to R8, the second C1 to C4. The first cut was then reviewed as netlists, benches and waveforms, at crossings of the corners and over mismatch seeds that CI does not use, which found D1 to D11. The table keeps each failing case with its severity, the fix or the reason for none, the run that covers it and its result so far. The results of R1 to C4 are the first cut's, on schematics with junction areas and estimated wire loads. The results of D1 to D11 come from the runs of 2026-12-25, with ``storb_core`` extracted from its layout. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C). Runs named ``signoff run`` are ``signoff run signoff/storb.toml``; runs named ``signoff sim`` are single benches at the corners given.
+The plan was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review found R1 to R8, the second C1 to C4. The first cut was then reviewed as netlists, benches and waveforms, at crossings of the corners and over mismatch seeds that CI does not use, which found D1 to D11. The signed-off design was reviewed the same way and from a clean clone, which found D12 to D25, and the plan's second stage was reviewed by hand, which found S1 to S5. The table keeps each failing case with its severity, the fix or the reason for none, the run that covers it and its result so far. The results of R1 to C4 are the first cut's, on schematics with junction areas and estimated wire loads. The results of D1 to D11 come from the runs of 2026-12-25, with ``storb_core`` extracted from its layout. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C). Runs named ``signoff run`` are ``signoff run signoff/storb.toml``; runs named ``signoff sim`` are single benches at the corners given.
 
 .. list-table::
    :header-rows: 1
@@ -151,5 +151,119 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - One runner and kit loader (``storb/spice.py``) and one reader each for wrdata and ASCII raw files (``storb/vectors.py``). ``storb`` wraps ``storb_loops``, whose follower source and drain are ports, and ``stab.sp`` instantiates ``storb_loops`` with its probes between them. The supplies and code sources of every bench are in ``benches/supplies.spice``. The trimmed whole reference (``storb/reference.py``) and the model's block fixtures (``storb/blocks.py``) are shared by the trim, model and load benches.
      - ``make trim-table`` and ``make sizing`` against their committed and earlier outputs; ``signoff sim ... stab`` at tt before and after
      - Fixed. The ladder table, the trim constants and the sizing tables are unchanged, and ``stab`` gives the hand-wired bench's figures to the last digit.
+   * - D12
+     - At fs, 3.0 V the model's string fixture lost its operating point near 100 C, ngspice fell back to a transient one, the fit took the points after it, and the model missed the transistors by 13 to 15 mV at 125 C.
+     - blocks model_agreement at a crossing
+     - The fixture biases the mirror with 1 µA and ties the start-up low, so no bias node floats, and every sweep starts from node sets. A transient fallback is an error in every run (``storb/spice.py``). The fit refuses a term whose largest residual exceeds its bound, and names the fixture, the term and the temperature.
+     - ``tests/test_model.py`` and ``tests/test_spice.py`` (a point moved by 1 mV refused, a fallback log refused); ``model`` at every crossing of ``make corners``
+     - FIXED_D12
+   * - D13
+     - At fs, 3.6 V, code 0 the core bench's DC sweep over temperature jumped to railed solutions from 72 C, so core_box was not measured while the circuit was live.
+     - hides a row at a corner inside the ranges
+     - The core and trim benches solve one operating point a temperature, outward from 27 C, each seeded from its neighbour. A trim sweep whose neighbour's seed fails runs again from the fixed node sets, with 500 Newton steps.
+     - ``core`` and ``trim`` at every crossing (``make corners``); ``tests/test_reference.py``
+     - FIXED_D13
+   * - D14
+     - The pair's well capacitance was counted twice with the extracted core: Magic extracts the n-well and ``storb_loops`` added 700 fF.
+     - understates stability margins of the extracted runs
+     - The estimate was taken out of ``storb_loops``. It cannot move into ``storb_core``'s schematic: signoff's LVS fails an ideal element there, and Magic has no n-well-to-substrate device. ``tools/well_check.py`` checks in ``make test`` that the extracted core carries at least 0.7 pF from the tail to VSS. Schematic runs carry no well capacitance. Listed in ``signoff/pending`` with a ``tool:`` reason.
+     - LVS of ``signoff/storb_core.toml``; ``tools/well_check.py`` on ``make pex``'s netlist; ``stab`` (``signoff run``)
+     - RESULT_D14
+   * - D15
+     - The layout fault changes the pair's unit count, which any LVS catches; a swap that keeps the count passes.
+     - hides a matching slip
+     - Centroid offsets measured on the GDS, with rows, and a count-keeping fault, when the blocks are drawn again.
+     - the drawn blocks' configurations (not built)
+     - Open: the core is drawn again with the other loop blocks in a later step.
+   * - D16
+     - R2 is drawn as 83 µm bars and R1 as 27.5 µm units, so R2/R1 drifts with the heads' TC, about 4 ppm/C at VREF.
+     - costs TC margin
+     - One res_high_po unit for every string resistor, interleaved, when the core is drawn again.
+     - ``trim`` and ``core`` extracted (not built)
+     - Open: with the redraw of the core.
+   * - D17
+     - The core is 221 × 361 µm and 74% empty, has no pin shapes or LEF, single vias on current paths and no guard ring round the pair's well.
+     - blocks the macro
+     - Compact floorplan, pins, LEF, double vias and a guard ring.
+     - DRC, LVS and the macro's configuration (not built)
+     - Open: with the drawn macro.
+   * - D18
+     - Six of seven analog blocks are not drawn, so the whole circuit rests on estimated wire loads.
+     - blocks the extracted sign-off of the whole
+     - Every block drawn as a leaf cell.
+     - a configuration per drawn block (not built)
+     - Open: with the drawn blocks.
+   * - D19
+     - PSRR falls to 34.2 dB near 500 kHz at ff_hot, and no row watches above 100 kHz.
+     - below the 100 kHz row's 36 dB above 100 kHz
+     - A row on the worst PSRR from 100 kHz to 10 MHz and the injection cut at its path.
+     - ``psrr`` at every corner and code (not built)
+     - Open: with the supply-rejection work.
+   * - D20
+     - Start-up stalls about 5 µs near 0.6 V while the gf line charges, sf_cold takes 20.6 µs, and the pending reason named an attempt that the design notes do not record.
+     - costs start-up margin; wrong record
+     - The pending reason now names the three attempts the design notes record. The shelf is the start-up work that follows.
+     - ``startup`` at every crossing (``make corners``)
+     - RESULT_D20
+   * - D21
+     - Noise at 1 kHz is 1363 nV/√Hz, most of it Q1's base-current flicker through RB.
+     - costs the ADC's resolution
+     - See the second stage's noise budget.
+     - ``noise`` at every corner
+     - Open: with the noise work. The rx attempt of D22, whose RB was 15 kΩ against 47 kΩ, gave 835, 763 and 927 nV/√Hz at tt, ss_cold and ff_hot (``signoff run`` of that change), which confirms RB's share.
+   * - D22
+     - The trimmed TC is the uncorrected bow of VBE3, 4.7 mV (23.5 ppm/C) at tt.
+     - misses the second stage's 10 ppm/C
+     - Three corrections simulated (design notes): a PNP drawing from B2, a CTAT share of Q2's emitter current to VSS, and rx across Q2's emitter and base. The last trimmed to 6.2, 8.1 and 7.9 ppm/C but tied VREF to the mirror's absolute current (start-up, PSRR at ss_cold, code-step dip), so none is kept. Rows trim_tc_typical (10), trim_tc_corners (15) and core_box (2 mV) are listed open with the three attempts.
+     - ``trim`` and ``core`` at every corner and crossing (``signoff run``, ``make corners``)
+     - RESULT_D22
+   * - D23
+     - The datasheet lacks most of an integrator's figures, and the load bench alone at one corner gave "not measured" because its small figure was taken for a unit slip.
+     - misleads the integrator; a bench that cannot run alone
+     - The load bench lists err_mv as printed and fails on an exact zero. The datasheet's content is the drawn macro's step.
+     - ``signoff sim signoff/storb.toml load --corner tt``
+     - Load bench fixed: err_mv 0.022 mV at tt alone. Datasheet open.
+   * - D24
+     - Over mismatch at ss_cold, 3 of 40 parts end the VDDD-late run 1.2 mV from their operating point, because the trim drivers' supply recovers with a time constant near 100 µs.
+     - hides start-up figures at a corner
+     - A row on VREF within 0.3 mV no later than 100 µs after the later supply.
+     - ``startup`` over the mismatch seeds (not built)
+     - Open: with the start-up work. The rx attempt of D22 showed the mechanism: while the drivers' supply recovers, the switch gates inject about 25 nA into the ladder; holding that supply at VDDA until the start-up releases removed the tail in a scratch run but deepened the code-step dip to 86 mV at tt.
+   * - D25
+     - At sf and fs the trimmed curve carries a straight slope (-37 and +17 ppm/C), taken for a systematic input offset that follows the NMOS/PMOS skew.
+     - costs TC margin at the skewed crossings
+     - Measured, the amplifier's offset is 1.19 mV at 27 C (0.89 to 1.84 mV over temperature) at every corner and does not follow the skew; the slope comes from the PNPs' beta, which the kit moves with the MOS corner, against a base-current compensation set at one beta. The core bench prints the offset (amp_offset_mv, row amp_offset at most 0.3 mV). Three attempts to remove it failed on stability or start-up and are listed with the row.
+     - ``core`` at every corner and crossing (``signoff run``, ``make corners``)
+     - RESULT_D25
+   * - S1
+     - The n-well share of R2 was sized from TC1 alone; with TC2 it is worse than no correction.
+     - blocks the TC targets
+     - No resistor-TC correction is used. Sized from TC1 and TC2 it needs about 233 kΩ of n-diffusion or n-well (design notes).
+     - none applies
+     - Not applicable: the corrections tried use no resistor TC, so no run with a TC moved by its sigma applies. The rx attempt's sensitivity to rx itself was run: two bars fewer (-9%) raised the trimmed box at tt from 7.0 to 14.6 ppm/C (scratch run).
+   * - S2
+     - A global-loop gain kept below -10 dB allows min|1 + T| of 0.684, a 40° loop.
+     - blocks pm_global
+     - min|1 + T| of 0.765 or more stated directly.
+     - ``stab`` at every corner and code (not built)
+     - Open: with the supply-rejection work.
+   * - S3
+     - In power-down the start-up's hold pulls k low and the leaker conducts 3 to 5 µA.
+     - blocks the standby target
+     - PD-gated PMOS at the VDDA end of the leaker and the hold chain.
+     - standby current from a transient (not built)
+     - Open: with the power-down work.
+   * - S4
+     - A shifter like the trim drivers' powers up in a state set by mismatch, so with VDDD absent the reference may stay off.
+     - blocks the sequencing rule
+     - Shifter skewed to run, shown over mismatch seeds.
+     - start-up with VDDD late and absent (not built)
+     - Open: with the power-down work.
+   * - S5
+     - Collector-base area at B1 balances Q2's hot-end leakage only through Z(B1).
+     - costs TC margin at 125 C
+     - Balancing units on Q1's base, behind RB.
+     - ``trim`` at 125 C (scratch runs)
+     - Not built. On the uncorrected core Q2's leakage lifts the drooping hot end, and five balancing units raised the trimmed box at ff_hot from 24.5 to 26.4 ppm/C. With the rx attempt and its smaller RB, 24 units (0.76 of Q2's area) left 0.07 mV between 115 and 125 C at tt; the balance goes in with the correction.
 
 R5, core forced off. The follower gate was tied to VSS in a copy of the top level and of the ``stab`` wiring, and ``line``, ``psrr``, ``stab``, ``noise``, ``core``, ``trim`` and ``startup`` were run at tt. VREF sat at 30 µV to 0.1 V. ``line``, ``psrr``, ``stab``, ``noise``, ``core`` and ``startup`` logged that the operating point was not live and printed no figures, although the dead circuit gave 67.5 to 73.6 dB of PSRR at 10 Hz, which would have passed the 54 dB row. ``trim`` stopped with "reading taken from a dead operating point". Every row of the configuration was reported as not measured.

@@ -41,7 +41,7 @@ VREF ≈ β·VBE3 + K·ΔVBE, where β = R3/(R3 + R4) ≈ 0.974 and K = 1 + (R2 
 | `storb_trim` | binary ladder of res_high_po_2p85 units (625 Ω, 0.625 mV a step) at the VREF end, each segment shorted by a transmission gate with its PMOS well on VREF, the wells' junction capacitance, and the RC filter that supplies the drivers |
 | `storb_trim_bit` | VDDD to filtered-VDDA level shifter and switch drivers of one bit, whose chains of series devices give 2 µs gate edges that open a switch before the others close |
 | `storb` | top level: `storb_loops` with the follower's source on VREF and its drain on the mirror input, which closes both loops |
-| `storb_loops` | the blocks wired with both loops open at the follower, the estimated wire loads and the pair's well capacitance; the stability bench breaks the loops there |
+| `storb_loops` | the blocks wired with both loops open at the follower and the estimated wire loads; the stability bench breaks the loops there. The pair's well is extracted with the drawn core, and schematic runs carry none (`signoff/pending`, row well_estimate) |
 | `storb_trim_reg` | serial trim register, SystemVerilog on sky130hd in the VDDD domain (`rtl/storb_trim_reg.sv`) |
 
 The start-up holds no current once the core runs. At power-up its node k is low, so the leaker feeds the injection into the mirror input. The mirror's quarter-size sense output, taken after the gf filter, charges k against a reference of 1.08 times a quarter of the injection, so k rises only once the follower adds its own current. Until VREF is up, an NMOS on VREF keeps k low, because a core stalled at a low VREF can already carry some string current. Once k reaches VDDA the leaker has no gate drive (`leak_na`, below 1e-4 nA at every corner). After a collapse VREF and the follower gate fall, the hold pulls k low and the start-up runs again.
@@ -171,13 +171,16 @@ A missing, garbled or out-of-range reading stops the procedure with a message an
 `storb/model.py` predicts VREF at every code and temperature from terms fitted to block simulations at one corner and mismatch sample:
 
 ```
-I_R1  = (ΔVBE + IB1·RB - Vos) / R1,   ΔVBE = VEB1(g1·I) - VEB2(g2·I)
-I     = I_R1 - IB2
-V(B1) = β·(VEB3(I3) + R4·(I_R1 + IB1)),   β = R3/(R3 + R4),   I3 = (V(B1) - VEB3)/R4
+IE2   = g2·I - Ix,   Ix = VEB2(IE2)·Gx
+I_R1  = (ΔVBE + IB1·RB - Vos) / R1,   ΔVBE = VEB1(g1·I) - VEB2(IE2)
+I     = I_R1 - IB2 - Ix
+V(B1) = β·(VEB3(I3) + R4·(I_R1 + IB1)),   β = 1/(1 + G3·R4),   I3 = (V(B1) - VEB3)/R4
 VREF  = V(B1) + I_R1·R1 + I·(R2 + R_ladder(code, T))
 ```
 
-Each junction follows VEB = EG(1 - u) + VEB0·u - η·VT·ln u + (n + n1·x)·VT·ln(I/1 µA) + c·x², with u = T/T0 and x = T - T0. Base currents come from a β fitted in temperature and current, less the base-collector leakage of Q1 and Q2. R1 to R4, the bodies and heads of the resistor bars, and every closed and open stage of the ladder are fitted over temperature. The global loop enters through the mirror's gains g1, g2 into the emitters, and the local loop through the amplifier's offset Vos(T) and its slope against VREF.
+Each junction follows VEB = EG(1 - u) + VEB0·u - η·VT·ln u + (n + n1·x)·VT·ln(I/1 µA) + c·x², with u = T/T0 and x = T - T0. Base currents come from a β fitted in temperature and current, less the base-collector leakage of every PNP unit on that base (one unit's leakage times the count read from the core's netlist). R1, R2, R4, the conductance G3 of R3, the bodies and heads of the resistor bars, and every closed and open stage of the ladder are fitted over temperature. Gx is the conductance of a resistor across Q2's emitter and base, the curvature correction of the design notes; the core has none, and the fit finds Gx and its term zero.
+
+A fixture whose operating point fell back to a transient one is an error (`storb/spice.py`), and the fit refuses any term whose largest residual exceeds its bound, with the fixture, the term and the temperature in the message. The bounds are in `storb/model.py`, each with its worth at VREF; a healthy fit uses at most about a third of each. The global loop enters through the mirror's gains g1, g2 into the emitters, and the local loop through the amplifier's offset Vos(T) and its slope against VREF.
 
 The fixtures (`storb/blocks.py`, `benches/model_string.sp`, `benches/model_loop.sp`) list the six blocks in the same order as `storb_loops`, so each block keeps the mismatch draw that it has in the whole reference. The string fixture forces the string current at three levels with the emitters off and on, and reads the ladder at codes 0 and 255 and two bar lengths. The loop fixture holds the amplifier, follower, mirror and start-up at the string's current, with a servo on the emitters that places the follower's source at 1.20 and 1.25 V.
 
