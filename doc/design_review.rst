@@ -108,7 +108,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - costs margin on startup_time
      - New start-up: the release compares the mirror's sense current after the gf filter with a reference of 1.08 times the injection's share and is held while VREF is low; the leaker's gate is pulled to VDDA once released. ``startup`` runs codes 0, 128 and 255, VDDD late and a code step, each checked live and at its final VREF.
      - ``startup`` at every corner (``signoff run``); a dropout of VDDA to 0 V for 3 µs at full supply (``signoff sim`` at the three corners, a scratch bench)
-     - Met at the sign-off corners: 12.1, 16.2 and 7.5 µs. Leaker below 1e-4 nA, the hold's pull-up 3, 0.01 and 45 nA. The core restarted after the dropout at every corner. At the sf_cold crossing 20.6 µs, listed after three attempts (best 11.8 µs with a tail pull-up that broke the VDDD-late run at ss_cold).
+     - Met at the sign-off corners: 12.1, 16.2 and 7.5 µs. Leaker below 1e-4 nA, the hold's pull-up 3, 0.01 and 45 nA. The core restarted after the dropout at every corner. At the sf_cold crossing 20.6 µs, listed after three attempts (best 11.8 µs with a tail pull-up that broke the VDDD-late run at ss_cold). With the pair's well counted once (D14) it took 19.4 µs (``make corners`` of 2026-12-25), and the row left ``signoff/pending``.
    * - D5
      - A code step from 128 to 127 dipped VREF by 211 mV (tt) and swung it by +239/-366 mV (ff_hot).
      - could restart the core at power-up
@@ -156,19 +156,19 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - blocks model_agreement at a crossing
      - The fixture biases the mirror with 1 µA and ties the start-up low, so no bias node floats, and every sweep starts from node sets. A transient fallback is an error in every run (``storb/spice.py``). The fit refuses a term whose largest residual exceeds its bound, and names the fixture, the term and the temperature.
      - ``tests/test_model.py`` and ``tests/test_spice.py`` (a point moved by 1 mV refused, a fallback log refused); ``model`` at every crossing of ``make corners``
-     - FIXED_D12
+     - Fixed. In ``make corners`` of 2026-12-25 the model agreed with the transistors within 0.11 mV at fs_hot (13.05 mV before) and within 0.31 mV at every corner and crossing; the refusal's known-answer tests pass in ``make test``.
    * - D13
      - At fs, 3.6 V, code 0 the core bench's DC sweep over temperature jumped to railed solutions from 72 C, so core_box was not measured while the circuit was live.
      - hides a row at a corner inside the ranges
      - The core and trim benches solve one operating point a temperature, outward from 27 C, each seeded from its neighbour. A trim sweep whose neighbour's seed fails runs again from the fixed node sets, with 500 Newton steps.
      - ``core`` and ``trim`` at every crossing (``make corners``); ``tests/test_reference.py``
-     - FIXED_D13
+     - Fixed. In ``make corners`` of 2026-12-25 the core and trim benches gave their figures at every sign-off corner and all ten crossings, fs_hot_3v6 among them (core box 6.70 mV, trimmed box 34.2 ppm/C).
    * - D14
      - The pair's well capacitance was counted twice with the extracted core: Magic extracts the n-well and ``storb_loops`` added 700 fF.
      - understates stability margins of the extracted runs
      - The estimate was taken out of ``storb_loops``. It cannot move into ``storb_core``'s schematic: signoff's LVS fails an ideal element there, and Magic has no n-well-to-substrate device. ``tools/well_check.py`` checks in ``make test`` that the extracted core carries at least 0.7 pF from the tail to VSS. Schematic runs carry no well capacitance. Listed in ``signoff/pending`` with a ``tool:`` reason.
      - LVS of ``signoff/storb_core.toml``; ``tools/well_check.py`` on ``make pex``'s netlist; ``stab`` (``signoff run``)
-     - RESULT_D14
+     - Open as a tool item (``well_estimate`` in ``signoff/pending``). The extracted runs count the drawn well once: ``tools/well_check.py`` finds 1017 fF from the tail to VSS, and start-up at sf_cold fell from 20.6 to 19.4 µs (``make corners`` of 2026-12-25). The global loop keeps 50.2° or more at the sign-off corners and 49.8° or more at the crossings (same run).
    * - D15
      - The layout fault changes the pair's unit count, which any LVS catches; a swap that keeps the count passes.
      - hides a matching slip
@@ -204,7 +204,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - costs start-up margin; wrong record
      - The pending reason now names the three attempts the design notes record. The shelf is the start-up work that follows.
      - ``startup`` at every crossing (``make corners``)
-     - RESULT_D20
+     - Reason corrected. The shelf is still there; with the well counted once (D14) sf_cold takes 19.4 µs (``make corners`` of 2026-12-25), so ``corner_closure`` left ``signoff/pending`` with 0.6 µs to spare. The shelf goes with the start-up work.
    * - D21
      - Noise at 1 kHz is 1363 nV/√Hz, most of it Q1's base-current flicker through RB.
      - costs the ADC's resolution
@@ -216,7 +216,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - misses the second stage's 10 ppm/C
      - Three corrections simulated (design notes): a PNP drawing from B2, a CTAT share of Q2's emitter current to VSS, and rx across Q2's emitter and base. The last trimmed to 6.2, 8.1 and 7.9 ppm/C but tied VREF to the mirror's absolute current (start-up, PSRR at ss_cold, code-step dip), so none is kept. Rows trim_tc_typical (10), trim_tc_corners (15) and core_box (2 mV) are listed open with the three attempts.
      - ``trim`` and ``core`` at every corner and crossing (``signoff run``, ``make corners``)
-     - RESULT_D22
+     - Open. Trimmed box 23.5, 27.4 and 23.9 ppm/C at tt, ss_cold and ff_hot, 21.4 to 37.2 ppm/C at the ten crossings, core box 4.65 to 7.53 mV (``make corners`` of 2026-12-25); the three rows are in ``signoff/pending`` with the three attempts and their best figures.
    * - D23
      - The datasheet lacks most of an integrator's figures, and the load bench alone at one corner gave "not measured" because its small figure was taken for a unit slip.
      - misleads the integrator; a bench that cannot run alone
@@ -234,7 +234,7 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - costs TC margin at the skewed crossings
      - Measured, the amplifier's offset is 1.19 mV at 27 C (0.89 to 1.84 mV over temperature) at every corner and does not follow the skew; the slope comes from the PNPs' beta, which the kit moves with the MOS corner, against a base-current compensation set at one beta. The core bench prints the offset (amp_offset_mv, row amp_offset at most 0.3 mV). Three attempts to remove it failed on stability or start-up and are listed with the row.
      - ``core`` at every corner and crossing (``signoff run``, ``make corners``)
-     - RESULT_D25
+     - Open. Offset 1.19, 1.16 and 1.23 mV at 27 C and 1.76, 1.70 and 1.83 mV at its worst temperature at tt, ss_cold and ff_hot, 1.70 to 1.82 mV at the crossings (``make corners`` of 2026-12-25); ``amp_offset`` is in ``signoff/pending`` with three attempts.
    * - S1
      - The n-well share of R2 was sized from TC1 alone; with TC2 it is worse than no correction.
      - blocks the TC targets

@@ -38,8 +38,22 @@ def simulate(samples, seed, out, jobs):
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise spice.SimulationError(f"signoff not found: {error}") from None
-    (Path(out).parent / f"{Path(out).name}.log").write_text(done.stdout + done.stderr)
-    return done.returncode
+    text = done.stdout + done.stderr
+    (Path(out).parent / f"{Path(out).name}.log").write_text(text)
+    return run_status(done.returncode, text)
+
+
+def run_status(returncode, text):
+    """0 when signoff sim ran every bench: it also exits 1 when a row is missed, which the rows
+    print, so a nonzero status counts only when a bench was not measured or the summary line of a
+    finished run is missing."""
+    if returncode == 0:
+        return 0
+    lines = text.splitlines()
+    finished = any(line.startswith("Not a sign-off") for line in lines)
+    if finished and not any("not measured" in line for line in lines):
+        return 0
+    return returncode
 
 
 def collect(folder):

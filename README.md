@@ -107,15 +107,15 @@ The figures below come from the `signoff run signoff/storb.toml` of `.ci/run` on
 | VREF after trim, CI's 20 seeds | 1.197 to 1.203 V | 1.1998 to 1.2003 V | | | trim, tt |
 | line regulation 3.0 to 3.6 V | ≤ 1.2 mV | 0.082 mV | 0.050 mV | 0.130 mV | line |
 | PSRR at 10 Hz, extracted core | ≥ 54 dB | 77.8 dB | 72.3 dB | 76.2 dB | psrr |
-| PSRR at 100 kHz, extracted core | ≥ 36 dB | 46.2 dB | 45.8 dB | 47.3 dB | psrr |
-| start-up after a 10 µs ramp | ≤ 20 µs to 1% | 12.1 µs | 16.2 µs | 7.5 µs | startup |
-| start-up with VDDD 4 µs late | ≤ 20 µs | 8.2 µs | 11.6 µs | 3.4 µs | startup |
-| code step 128 to 127, dip | ≤ 80 mV | 51.7 mV | 31.5 mV | 61.2 mV | startup |
-| code step 128 to 127, rise | ≤ 80 mV | 33.1 mV | 40.8 mV | 4.1 mV | startup |
-| code step 128 to 127, settling | ≤ 20 µs | 3.4 µs | 4.7 µs | 0.3 µs | startup |
-| phase margin, local loop | ≥ 45° | 72.6° | 75.1° | 70.5° | stab |
-| phase margin, global loop | ≥ 45° | 50.7° | 51.8° | 49.3° | stab |
-| peaking of the global loop | ≤ 3.3 dB | 1.4 dB | 1.2 dB | 1.6 dB | stab |
+| PSRR at 100 kHz, extracted core | ≥ 36 dB | 46.3 dB | 46.1 dB | 47.5 dB | psrr |
+| start-up after a 10 µs ramp | ≤ 20 µs to 1% | 11.4 µs | 15.4 µs | 7.9 µs | startup |
+| start-up with VDDD 4 µs late | ≤ 20 µs | 7.3 µs | 10.8 µs | 3.0 µs | startup |
+| code step 128 to 127, dip | ≤ 80 mV | 52.2 mV | 31.5 mV | 61.5 mV | startup |
+| code step 128 to 127, rise | ≤ 80 mV | 30.8 mV | 38.2 mV | 4.0 mV | startup |
+| code step 128 to 127, settling | ≤ 20 µs | 3.5 µs | 4.8 µs | 0.3 µs | startup |
+| phase margin, local loop | ≥ 45° | 72.6° | 75.1° | 70.7° | stab |
+| phase margin, global loop | ≥ 45° | 51.5° | 52.5° | 50.2° | stab |
+| peaking of the global loop | ≤ 3.3 dB | 1.2 dB | 1.1 dB | 1.4 dB | stab |
 | supply current | ≤ 40 µA typical | 5.9 µA | | | startup |
 | tail VSD | ≥ 100 mV | 654 mV | 273 mV | 1214 mV | line |
 | tail VSD - VDSsat | ≥ 50 mV | 483 mV | 148 mV | 971 mV | line |
@@ -123,10 +123,13 @@ The figures below come from the `signoff run signoff/storb.toml` of `.ci/run` on
 | gate-drive margin | ≥ 150 mV | 304 mV | 215 mV | 431 mV | line |
 | spread of line regulation, codes 0, 128, 255 | ≤ 0.1 mV | 0.049 mV | 0.034 mV | | line |
 | spread of PSRR at 10 Hz, codes 0, 128, 255 | ≤ 2 dB | 7.4 dB (not met) | 3.2 dB (not met) | | psrr |
-| core box at 1.200 V | ≤ 5 mV | 4.64 mV (V0 = 1.2016 V) | | | core |
+| core box at 1.200 V | ≤ 5 mV | 4.65 mV (V0 = 1.2016 V) | | | core |
+| core box, the corrected core's hand figure | ≤ 2 mV | 4.65 mV (not met) | 5.44 mV (not met) | 4.77 mV (not met) | core |
+| box TC after trim, second stage | ≤ 10 ppm/C at tt, ≤ 15 at ss_cold and ff_hot | 23.5 (not met) | 27.4 (not met) | 23.9 (not met) | trim |
+| amplifier input offset, worst over -40 to 125 C (at 27 C) | ≤ 0.3 mV | 1.76 mV (1.19) (not met) | 1.70 mV (1.16) (not met) | 1.83 mV (1.23) (not met) | core |
 | noise at 1 kHz (stretch) | ≤ 200 nV/√Hz | 1363 nV/√Hz (not met) | 1353 | 1364 | noise |
 | box TC at typical (stretch) | ≤ 25 ppm/C | 23.5 | | | trim |
-| model against transistors, trimmed VREF | ≤ 1.5 mV | 0.31 mV | 0.36 mV | 0.27 mV | model |
+| model against transistors, trimmed VREF | ≤ 1.5 mV | 0.16 mV | 0.18 mV | 0.14 mV | model |
 | code after reset, then after loading 180, through the register | 128, 180 | 128, 180 | 128, 180 | 128, 180 | load |
 | VREF against the model, before and after the load | ≤ 1.5 mV | 0.02 mV | 0.17 mV | 0.27 mV | load |
 
@@ -186,22 +189,34 @@ The fixtures (`storb/blocks.py`, `benches/model_string.sp`, `benches/model_loop.
 
 The `model` bench fits the model, trims it with the product procedure from its own reading, trims the whole reference the same way, and compares the two curves from -40 to 125 C (`storb/reference.py`). Every term is needed for the 1.5 mV row: removed one at a time at tt (model bench, a scratch copy of the model), the error grows from 0.31 mV to 7.6 mV without the resistors' temperature coefficients, 5.8 mV with the offset held at its 27 C value, 5.7 mV without the ladder's temperature coefficient, 4.6 mV with equal base currents, 1.85 mV without the leakage (4 nA on Q2 at 125 C) and 1.05 mV without the junctions' curvature terms.
 
-The figures below are the `model` bench's in the `signoff run signoff/storb.toml` of `.ci/run` on 2026-12-25.
+The figures below are the `model` bench's in `make corners` (run on 2026-12-25 on the core of the Results, extracted), at the sign-off corners and at every crossing. The model, trim and core benches sweep temperature themselves, so a crossing differs from another only by its process, supply and resistor corner, and ss_hot gives ss_cold's figures.
 
 | corner | model against transistors | trimmed box, model | trimmed box, transistors | code, both |
 |---|---|---|---|---|
-| tt | 0.31 mV | 23.2 ppm/C | 23.5 ppm/C | 138 |
-| ss_cold | 0.36 mV | 27.3 ppm/C | 27.4 ppm/C | 137 |
-| ff_hot | 0.27 mV | 25.0 ppm/C | 23.9 ppm/C | 139 |
+| tt | 0.16 mV | 23.4 ppm/C | 23.5 ppm/C | 138 |
+| ss_cold | 0.18 mV | 27.5 ppm/C | 27.4 ppm/C | 137 |
+| ff_hot | 0.14 mV | 24.4 ppm/C | 23.9 ppm/C | 139 |
+| ss_hot | 0.18 mV | 27.5 ppm/C | 27.4 ppm/C | 137 |
+| ss_cold_3v6 | 0.17 mV | 27.4 ppm/C | 27.4 ppm/C | 137 |
+| ff_cold | 0.14 mV | 25.1 ppm/C | 24.6 ppm/C | 138 |
+| ff_hot_3v0 | 0.14 mV | 25.1 ppm/C | 24.6 ppm/C | 138 |
+| ss_cold_rlow | 0.12 mV | 28.0 ppm/C | 28.4 ppm/C | 139 |
+| ff_hot_rhigh | 0.22 mV | 21.9 ppm/C | 21.4 ppm/C | 137 |
+| sf_cold | 0.30 mV | 38.4 ppm/C | 37.2 ppm/C | 125 |
+| fs_hot | 0.11 mV | 34.0 ppm/C | 34.3 ppm/C | 144 |
+| sf_cold_3v6 | 0.31 mV | 38.5 ppm/C | 37.2 ppm/C | 125 |
+| fs_hot_3v6 | 0.11 mV | 33.9 ppm/C | 34.2 ppm/C | 144 |
 
-The worst difference is at 125 C at every corner. Three mismatch seeds outside CI's (`signoff sim signoff/storb.toml model --corner tt --samples 3 --seed 99`) gave 0.30 to 0.34 mV.
+Before the fixtures started from guided points (design review, D12), the model missed the transistors by 13.05 mV at fs_hot; every crossing now agrees within 0.31 mV against the 1.5 mV of `model_agreement`.
 
-`make model CORNER=tt` writes the 256-code map from -40 to 125 C (`build/model/map_tt.csv`) and a summary. `make model-yield` (run on 2026-12-25 as `make model CORNER=C` then `make model-yield CORNER=C` for each corner) trims the model over 4000 offsets (seed 4711) that span readings of 1.12 to 1.28 V and lists every reading that misses 1.200 V ± 3 mV or a 50 ppm/C box.
+The worst difference is at 125 C at every corner. Three mismatch seeds outside CI's (`signoff sim signoff/storb.toml model --corner tt --samples 3 --seed 99`, run on 2026-12-25) gave 0.15 to 0.18 mV.
+
+`make model CORNER=tt` writes the 256-code map from -40 to 125 C (`build/model/map_tt.csv`) and a summary. `make model-yield` (rerun on 2026-12-25 on the core of the Results, as `make model CORNER=C` then `make model-yield CORNER=C` for each corner) trims the model over 4000 offsets (seed 4711) that span readings of 1.12 to 1.28 V and lists every reading that misses 1.200 V ± 3 mV or a 50 ppm/C box.
 
 | corner | readings that meet both | box misses | beyond code 255 | VREF misses |
 |---|---|---|---|---|
 | tt | 1.1791 to 1.2110 V | 2956 | 277 | 0 |
-| ss_cold | 1.1826 to 1.2148 V | 2940 | 277 | 0 |
+| ss_cold | 1.1826 to 1.2154 V | 2924 | 277 | 0 |
 | ff_hot | 1.1763 to 1.2072 V | 2976 | 277 | 0 |
 
 Every trimmable reading lands within 1.1987 to 1.2011 V. Outside a window of about 32 mV around the unoffset reading the box exceeds 50 ppm/C, because an input offset leaves a slope after a one-point trim, and readings below about 1.131 V lie beyond code 255. The 40-seed mismatch run (Mismatch, below) stays inside that window.
@@ -216,7 +231,7 @@ The picture is drawn by `make layout-png`.
 
 ## Mismatch
 
-`make mc SEEDS=40` (run on 2026-12-25 before the benches' figures moved into `storb.post`, which reproduces them within 1.1e-4 relative, and not rerun since; seeds 47110001 to 47110040 drawn by `--seed 4711`, none of them CI's) runs the `trim` bench with the extracted core at each sign-off corner. K is the design's offset gain, measured with 1 mV in series with M1's gate. Every seed was live at every corner.
+`make mc SEEDS=40 JOBS=4` (run on 2026-12-25 on the core of the Results; seeds 47110001 to 47110040 drawn by `--seed 4711`, none of them CI's) runs the `trim` bench with the extracted core at each sign-off corner. K is the design's offset gain, measured with 1 mV in series with M1's gate. Every seed was live at every corner and gave its figures. The worst trimmed box over the seeds, 46.4, 55.6 and 45.2 ppm/C, lies within the second stage's aim of 60 ppm/C on the uncorrected core; the 10 and 15 ppm/C rows of the nominal part stay open (`signoff/pending`). The figures equal those of the earlier run of the same core to the last digit.
 
 | corner | seeds | σ of untrimmed VREF | σ/K | worst trimmed VREF | worst box after trim | over 80 ppm/C |
 |---|---|---|---|---|---|---|
@@ -228,7 +243,7 @@ The offset budget by contributor (`make offset-budget`, tt, 27 C, code 128, seed
 
 ## Corners and crossings
 
-`make corners` (run on 2026-12-25 before the benches' figures moved into `storb.post`, and not rerun since) runs every bench at tt, ss_cold and ff_hot, whose figures agree with the Results above, and the start-up, line, PSRR and stability benches at eight crossings that the specification's ranges allow, defined in `sweeps/crossings.toml`. All are with the extracted core.
+`make corners CORNER_JOBS=4` (run on 2026-12-25 on the core of the Results) runs every bench at tt, ss_cold and ff_hot, whose figures are the Results above, and every bench but noise (start-up, line, PSRR, stability, core, trim and model) at ten crossings that the specification's ranges allow, defined in `sweeps/crossings.toml`. All are with the extracted core.
 
 | crossing | process | VDDA | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -240,30 +255,49 @@ The offset budget by contributor (`make offset-budget`, tt, 27 C, code 128, seed
 | ff_hot_rhigh | ff | 3.6 V | 125 C | high |
 | sf_cold | sf | 3.0 V | -40 C | high |
 | fs_hot | fs | 3.0 V | 125 C | low |
+| sf_cold_3v6 | sf | 3.6 V | -40 C | high |
+| fs_hot_3v6 | fs | 3.6 V | 125 C | low |
 
-| row | unit | ss_hot | ss_cold_3v6 | ff_cold | ff_hot_3v0 | ss_cold_rlow | ff_hot_rhigh | sf_cold | fs_hot |
-|---|---|---|---|---|---|---|---|---|---|
-| psrr_10hz | dB | 71.916 | 74.002 | 73.572 | 69.918 | 68.422 | 77.856 | 66.6 | 68.182 |
-| psrr_100khz | dB | 43.575 | 45.344 | 49.084 | 46.358 | 48.473 | 43.813 | 45.2 | 47.145 |
-| line_regulation | mV | 0.056568 | 0.050195 | 0.068214 | 0.13015 | 0.049797 | 0.10684 | 0.073706 | 0.1502 |
-| startup_time | us | 16.585 | 13.005 | 13.495 | 10.555 | 12.435 | 11.865 | 20.585 | 10.525 |
-| pm_local | deg | 73.764 | 74.74 | 71.751 | 70.812 | 72.598 | 73.175 | 73.791 | 70.906 |
-| pm_global | deg | 52.09 | 51.673 | 49.147 | 49.502 | 48.982 | 52.201 | 51.935 | 49.079 |
-| supply_current | uA | 6.6993 | 4.2577 | 5.3659 | 8.5741 | 5.5574 | 6.5625 | 4.0819 | 8.7158 |
-| vref_function_typical | V | 1.1906 | 1.1905 | 1.1911 | 1.187 | 1.1898 | 1.1888 | 1.2 | 1.1858 |
-| vref_function | V | 1.1906 | 1.1905 | 1.1911 | 1.187 | 1.1898 | 1.1888 | 1.2 | 1.1858 |
-| tail_headroom | mV | 1146.3 | 272.6 | 341.96 | 1213.5 | 261.86 | 1230.7 | 222.84 | 1256 |
-| gate_drive_margin | mV | 369.66 | 215.12 | 274.69 | 430.64 | 204.75 | 446.79 | 313.98 | 319.71 |
-| startup_vddd_late | us | 12.295 | 8.925 | 10.055 | 6.435 | 9.025 | 5.785 | 16.071 | 6.485 |
-| trim_line_agreement | mV | 0.048241 | 0.033613 | 0.027305 | 0.085815 | 0.015931 | 0.068722 | 0.017599 | 0.10914 |
-| trim_psrr_agreement | dB | 19.348 | 8.3606 | 4.5129 | 13.286 | 3.032 | 5.8991 | 1.0555 | 16.593 |
-| global_peaking | dB | 1.1286 | 1.1935 | 1.6004 | 1.5418 | 1.6279 | 1.1114 | 1.1527 | 1.6118 |
-| code_step_dip | mV | 40.395 | 57.627 | 44.789 | 43.739 | 30.885 | 64.147 | 42.516 | 31.321 |
-| code_step_settling | us | 4.5785 | 3.6107 | 2.7948 | 2.7501 | 3.6857 | 0.42902 | 4.8062 | 3.0809 |
-| tail_saturation | mV | 926.6 | 147.81 | 204.27 | 971.19 | 120.08 | 1017.2 | 98.897 | 1012.5 |
-| mirror_saturation | mV | 258.34 | 240.09 | 267.46 | 124.32 | 285.82 | 219.45 | 228.75 | 58.268 |
+The table is `build/corners/crossings.md`, written by `tools/corner_table.py` from that run. The core, trim and model benches sweep temperature from -40 to 125 C themselves, so for them a crossing's temperature does not count (ss_hot gives ss_cold's figures).
 
-Start-up at sf_cold takes 20.6 µs against 20 µs and is listed in `signoff/pending`; on the schematic it takes 18.4 µs. The spread of PSRR at 10 Hz over codes stays unmet at most crossings, as at the sign-off corners. The spread of line regulation reaches 0.109 mV at fs_hot, where its row (set at tt and ss_cold) does not apply. Every other row holds at every crossing.
+| row | unit | ss_hot | ss_cold_3v6 | ff_cold | ff_hot_3v0 | ss_cold_rlow | ff_hot_rhigh | sf_cold | fs_hot | sf_cold_3v6 | fs_hot_3v6 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| vref_trimmed | V | 1.2 | 1.1999 | 1.1997 | 1.1997 | 1.2002 | 1.2 | 1.2003 | 1.2003 | 1.2002 | 1.2002 |
+| tc_box | ppm/C | 27.449 | 27.355 | 24.612 | 24.612 | 28.375 | 21.382 | 37.154 | 34.33 | 37.245 | 34.199 |
+| tc_box_typical | ppm/C | 27.449 | 27.355 | 24.612 | 24.612 | 28.375 | 21.382 | 37.154 | 34.33 | 37.245 | 34.199 |
+| psrr_10hz | dB | 71.916 | 74.002 | 73.572 | 69.918 | 68.422 | 77.856 | 66.6 | 68.182 | 83.222 | 75.391 |
+| psrr_100khz | dB | 43.761 | 45.579 | 49.348 | 46.475 | 48.944 | 44.002 | 45.801 | 47.268 | 44.973 | 47.963 |
+| line_regulation | mV | 0.056568 | 0.050195 | 0.068214 | 0.13016 | 0.049797 | 0.10684 | 0.073706 | 0.1502 | 0.073701 | 0.1502 |
+| startup_time | us | 15.785 | 12.245 | 12.615 | 9.975 | 11.715 | 11.445 | 19.425 | 9.955 | 17.935 | 7.105 |
+| pm_local | deg | 73.802 | 74.746 | 71.859 | 71.011 | 72.717 | 73.207 | 73.78 | 71.105 | 73.396 | 70.748 |
+| pm_global | deg | 52.679 | 52.4 | 50.193 | 50.399 | 49.971 | 52.841 | 52.755 | 49.958 | 52.647 | 49.793 |
+| supply_current | uA | 6.699 | 4.2576 | 5.3658 | 8.5742 | 5.5574 | 6.5629 | 4.0816 | 8.7158 | 4.1339 | 8.7904 |
+| vref_function_typical | V | 1.1906 | 1.1905 | 1.1911 | 1.187 | 1.1898 | 1.1888 | 1.2 | 1.1858 | 1.1997 | 1.1855 |
+| vref_function | V | 1.1906 | 1.1905 | 1.1911 | 1.187 | 1.1898 | 1.1888 | 1.2 | 1.1858 | 1.1997 | 1.1855 |
+| model_agreement | mV | 0.1838 | 0.1713 | 0.1383 | 0.1383 | 0.1164 | 0.2226 | 0.3047 | 0.1064 | 0.3057 | 0.1075 |
+| core_box | mV | 5.4357 | 5.42 | 4.7564 | 4.7564 | 5.5406 | 4.1953 | 7.5199 | 6.6869 | 7.5323 | 6.6964 |
+| trim_tc_typical | ppm/C | 27.449 | 27.355 | 24.612 | 24.612 | 28.375 | 21.382 | 37.154 | 34.33 | 37.245 | 34.199 |
+| trim_tc_corners | ppm/C | 27.449 | 27.355 | 24.612 | 24.612 | 28.375 | 21.382 | 37.154 | 34.33 | 37.245 | 34.199 |
+| amp_offset | mV | 1.7034 | 1.7063 | 1.824 | 1.824 | 1.7895 | 1.7399 | 1.7554 | 1.7823 | 1.7587 | 1.7857 |
+| tail_headroom | mV | 1146.3 | 272.6 | 341.96 | 1213.5 | 261.86 | 1230.7 | 222.84 | 1256 | 222.84 | 1256 |
+| gate_drive_margin | mV | 369.66 | 215.12 | 274.69 | 430.64 | 204.75 | 446.79 | 313.98 | 319.71 | 313.98 | 319.71 |
+| startup_vddd_late | us | 11.564 | 8.195 | 8.675 | 5.875 | 8.155 | 5.375 | 15.151 | 5.845 | 13.845 | 2.785 |
+| trim_line_agreement | mV | 0.048241 | 0.033613 | 0.027305 | 0.085816 | 0.015931 | 0.068722 | 0.017599 | 0.10914 | 0.01759 | 0.10914 |
+| trim_psrr_agreement | dB | 19.348 | 8.3606 | 4.5129 | 13.286 | 3.032 | 5.8991 | 1.0555 | 16.593 | 2.2208 | 7.5031 |
+| global_peaking | dB | 1.0378 | 1.0807 | 1.4291 | 1.3959 | 1.4651 | 1.0131 | 1.0261 | 1.4673 | 1.0427 | 1.4941 |
+| code_step_dip | mV | 40.459 | 58.031 | 45.487 | 44.136 | 31.552 | 64.362 | 43.636 | 31.647 | 67.416 | 48.488 |
+| code_step_settling | us | 4.6591 | 3.6307 | 2.8248 | 2.7501 | 3.7257 | 0.42904 | 4.8163 | 3.1009 | 3.6814 | 0.26701 |
+| tail_saturation | mV | 926.6 | 147.81 | 204.27 | 971.19 | 120.08 | 1017.2 | 98.898 | 1012.5 | 98.898 | 1012.5 |
+| mirror_saturation | mV | 258.34 | 240.09 | 267.46 | 124.32 | 285.82 | 219.45 | 228.75 | 58.268 | 228.75 | 58.268 |
+| code_step_rise | mV | 34.547 | 27.295 | 31.393 | 21.825 | 42.454 | 10.226 | 47.823 | 29.351 | 34.007 | 6.7396 |
+
+Not met at the crossings:
+
+- The trimmed box, 21.4 to 37.2 ppm/C, against the second stage's aim of 20 ppm/C at every crossing. It is the uncorrected bow of VBE3 (the curvature correction is open, `signoff/pending`), plus at sf and fs a straight slope from the PNPs' beta, which the kit moves with the MOS corner (design notes, The amplifier's systematic offset). The specification's 50 ppm/C holds at every crossing.
+- The amplifier's offset, 1.70 to 1.82 mV at its worst temperature and 1.16 to 1.22 mV at 27 C, against the project's 0.3 mV; it does not follow the process (pending).
+- The spread of PSRR at 10 Hz over codes, as at the sign-off corners (pending). The spread of line regulation reaches 0.109 mV at fs_hot and fs_hot_3v6, where its row (set at tt and ss_cold) does not apply.
+
+Start-up at sf_cold takes 19.4 µs against 20 µs. It took 20.6 µs while `storb_loops` added a 700 fF estimate of the pair's well on top of the 1017 fF that Magic extracts from the drawn core (design review, D14); the 5 µs shelf near 0.6 V that makes the margin thin is still there. Every other row holds at every crossing, and the model agrees with the transistors within 0.31 mV at every crossing (Model, above).
 
 ## Use
 

@@ -106,6 +106,10 @@ Scratch copies of the `psrr` run split VREF/VDDA at 10 Hz. At tt the four codes 
 
 Native switch NMOS (nfet_05v0_nvt, 200/0.9 µm, no n-well) lowered the switch resistance's dependence on the driver supply. The spread fell from 7.44 to 5.57 dB at tt and from 3.24 to 3.13 dB at ss_cold, the worst PSRR at 10 Hz rose from 72.3 to 75.6 dB, line regulation and stability held, but the code-step dip at ff_hot rose from 61.2 to 88.4 mV against its 80 mV row, because the native channel carries more charge (`signoff sim signoff/storb.toml psrr line startup stab`). It was not kept. The row needs the base-current share cut, through the E1 and E2 outputs' supply dependence or the core's base-current compensation, and stays open with three attempts.
 
+## Start-up at sf_cold with the pair's well counted once
+
+Once the 700 fF estimate of the pair's well left `storb_loops` (design review, D14), the extracted runs count only the 1017 fF that Magic extracts from the drawn well, and the tail node charges sooner after the ramp. In `make corners` of 2026-12-25 start-up at sf_cold took 19.4 µs against 20 µs (20.6 µs before), 17.9 µs at sf_cold_3v6, and 11.4, 15.4 and 7.9 µs at tt, ss_cold and ff_hot. The row is met, so `corner_closure` left `signoff/pending`, but with 0.6 µs to spare; the shelf near 0.6 V, where the gf line charges, is unchanged, and the start-up work that follows has to remove it at its cause.
+
 ## Relative includes in command benches
 
 Once `drive.spice` took its supplies from `benches/supplies.spice`, the trim bench stopped with "Could not find include file" (`signoff sim ... trim`, tt). signoff resolves a deck's includes from the project's root, but a command bench runs ngspice in its run folder, where a relative path inside an included file points nowhere. Command benches now write such bench files into their decks through `storb.spice.bench_text`, which expands the project's own includes.
