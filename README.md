@@ -124,14 +124,14 @@ The figures below come from the `signoff run signoff/storb.toml` of `.ci/run` on
 | spread of line regulation, codes 0, 128, 255 | ≤ 0.1 mV | 0.049 mV | 0.034 mV | | line |
 | spread of PSRR at 10 Hz, codes 0, 128, 255 | ≤ 2 dB | 7.4 dB (not met) | 3.2 dB (not met) | | psrr |
 | core box at 1.200 V | ≤ 5 mV | 4.65 mV (V0 = 1.2016 V) | | | core |
-| core box, the corrected core's hand figure | ≤ 2 mV | 4.65 mV (not met) | 5.44 mV (not met) | 4.77 mV (not met) | core |
+| core box, the corrected core's hand figure | ≤ 2 mV | 4.65 mV (not met) | | | core |
 | box TC after trim, second stage | ≤ 10 ppm/C at tt, ≤ 15 at ss_cold and ff_hot | 23.5 (not met) | 27.4 (not met) | 23.9 (not met) | trim |
 | amplifier input offset, worst over -40 to 125 C (at 27 C) | ≤ 0.3 mV | 1.76 mV (1.19) (not met) | 1.70 mV (1.16) (not met) | 1.83 mV (1.23) (not met) | core |
 | noise at 1 kHz (stretch) | ≤ 200 nV/√Hz | 1363 nV/√Hz (not met) | 1353 | 1364 | noise |
 | box TC at typical (stretch) | ≤ 25 ppm/C | 23.5 | | | trim |
 | model against transistors, trimmed VREF | ≤ 1.5 mV | 0.16 mV | 0.18 mV | 0.14 mV | model |
 | code after reset, then after loading 180, through the register | 128, 180 | 128, 180 | 128, 180 | 128, 180 | load |
-| VREF against the model, before and after the load | ≤ 1.5 mV | 0.02 mV | 0.17 mV | 0.27 mV | load |
+| VREF against the model, before and after the load | ≤ 1.5 mV | 0.02 mV | 0.20 mV | 0.13 mV | load |
 
 `signoff run signoff/storb_core.toml` holds the drawn core alone: zero DRC errors in KLayout's and Magic's decks, an LVS match, and PSRR at 100 kHz with the extracted core at every corner.
 

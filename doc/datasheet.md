@@ -52,19 +52,19 @@ Min and max are taken over the sign-off corners tt (tt, 3.3 V, 27 C); ss_cold (s
 | box TC after trim, mismatch | ≤ 100 | 21.2 | 31.9 | 62.2 | ppm/C | A, 20 seeds at tt |
 | line regulation, 3.0 to 3.6 V | ≤ 1.2 | 0.050 | 0.082 | 0.130 | mV | A |
 | PSRR at 10 Hz | ≥ 54 | 72.3 | 77.8 | 77.8 | dB | A |
-| PSRR at 100 kHz | ≥ 36 | 45.8 | 46.2 | 47.3 | dB | A |
-| PSRR at 100 kHz, core alone | ≥ 36 | 45.8 | 46.2 | 47.3 | dB | B |
-| start-up, 10 µs VDDA ramp, to 1% | ≤ 20 | 7.5 | 12.1 | 16.2 | us | A |
-| start-up, VDDD 4 µs late | ≤ 20 | 3.4 | 8.2 | 11.6 | us | A |
-| dip after a code step | ≤ 80 | 31.5 | 51.7 | 61.2 | mV | A |
-| rise after a code step | ≤ 80 | 4.1 | 33.1 | 40.8 | mV | A |
-| settling after a code step, to 1% | ≤ 20 | 0.3 | 3.4 | 4.7 | us | A |
-| phase margin, local loop | ≥ 45 | 70.5 | 72.6 | 75.1 | deg | A |
-| phase margin, global loop | ≥ 45 | 49.3 | 50.7 | 51.8 | deg | A |
+| PSRR at 100 kHz | ≥ 36 | 46.1 | 46.3 | 47.5 | dB | A |
+| PSRR at 100 kHz, core alone | ≥ 36 | 46.1 | 46.3 | 47.5 | dB | B |
+| start-up, 10 µs VDDA ramp, to 1% | ≤ 20 | 7.9 | 11.4 | 15.4 | us | A |
+| start-up, VDDD 4 µs late | ≤ 20 | 3.0 | 7.3 | 10.8 | us | A |
+| dip after a code step | ≤ 80 | 31.5 | 52.2 | 61.5 | mV | A |
+| rise after a code step | ≤ 80 | 4.0 | 30.8 | 38.2 | mV | A |
+| settling after a code step, to 1% | ≤ 20 | 0.3 | 3.5 | 4.8 | us | A |
+| phase margin, local loop | ≥ 45 | 70.7 | 72.6 | 75.1 | deg | A |
+| phase margin, global loop | ≥ 45 | 50.2 | 51.5 | 52.5 | deg | A |
 | supply current | ≤ 40 | 5.9 | 5.9 | 5.9 | uA | A, tt only |
 | noise density at 1 kHz | ≤ 200 (stretch) | 1353 | 1363 | 1364 | nV/rtHz | A |
-| model against transistors, trimmed VREF, -40 to 125 C | ≤ 1.5 | 0.27 | 0.31 | 0.36 | mV | M |
-| whole circuit with the register, VREF against the model | ≤ 1.5 | 0.02 | 0.02 | 0.27 | mV | M |
+| model against transistors, trimmed VREF, -40 to 125 C | ≤ 1.5 | 0.14 | 0.16 | 0.18 | mV | M |
+| whole circuit with the register, VREF against the model | ≤ 1.5 | 0.02 | 0.02 | 0.20 | mV | M |
 
 Sources:
 
@@ -117,8 +117,8 @@ The model bench's fit at each corner, trimmed by the procedure over 1000 offsets
 
 | corner | readings trimmed to 1.200 V ± 3 mV | box ≤ 100 ppm/C | box ≤ 50 ppm/C |
 |---|---|---|---|
-| tt | 1.1312 to 1.2799 V | 1.1633 to 1.2314 V | 1.1791 to 1.2110 V |
-| ss_cold | 1.1312 to 1.2799 V | 1.1669 to 1.2354 V | 1.1829 to 1.2147 V |
+| tt | 1.1312 to 1.2799 V | 1.1637 to 1.2318 V | 1.1791 to 1.2110 V |
+| ss_cold | 1.1312 to 1.2799 V | 1.1669 to 1.2354 V | 1.1829 to 1.2152 V |
 | ff_hot | 1.1312 to 1.2799 V | 1.1608 to 1.2279 V | 1.1764 to 1.2072 V |
 
 ## Trim register
