@@ -82,20 +82,20 @@ def ngspice_says(monkeypatch):
 
 
 def test_fallback_lines_found():
-    assert spice.operating_point_failures((CASES / "ngspice_op_fallback.log").read_text()) == [
+    assert spice.operating_point_failures((CASES / "ngspice_op_fallback.txt").read_text()) == [
         "Warning: source stepping failed", "Note: Transient op started", "Note: Transient op finished successfully"]
-    assert spice.operating_point_failures((CASES / "ngspice_op_stepping.log").read_text()) == []
+    assert spice.operating_point_failures((CASES / "ngspice_op_stepping.txt").read_text()) == []
 
 
 @pytest.mark.parametrize("stream", ["stdout", "stderr"])
 def test_run_refuses_transient_fallback(tmp_path, ngspice_says, stream):
-    ngspice_says(**{stream: (CASES / "ngspice_op_fallback.log").read_text()})
+    ngspice_says(**{stream: (CASES / "ngspice_op_fallback.txt").read_text()})
     with pytest.raises(spice.SimulationError, match="fixture: an operating point failed"):
         spice.run("* deck\n.end\n", tmp_path, "fixture")
     assert "Transient op started" in (tmp_path / "fixture.log").read_text()
 
 
 def test_run_takes_completed_stepping(tmp_path, ngspice_says):
-    log = (CASES / "ngspice_op_stepping.log").read_text()
+    log = (CASES / "ngspice_op_stepping.txt").read_text()
     ngspice_says(log)
     assert spice.run("* deck\n.end\n", tmp_path, "fixture") == log
