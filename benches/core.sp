@@ -4,17 +4,9 @@ STORB core over temperature: zero-TC voltage and box at the K that gives 1.200 V
 
 .include benches/drive.spice
 
-* guided start as in drive.spice, then node sets refreshed from each point
-.param guide_pg={vdd-1.2} guide_gate=2.3 guide_vref=1.2 guide_sense={vdd} guide_e1=1.3 guide_e2=1.3
-+ guide_tail={vdd-0.6} guide_rtop=1.15
-.param seed_pg={guide_pg} seed_gate={guide_gate} seed_vref={guide_vref} seed_sense={guide_sense}
-+ seed_e1={guide_e1} seed_e2={guide_e2} seed_tail={guide_tail} seed_rtop={guide_rtop}
-.nodeset v(xdut.pg)={seed_pg} v(xdut.xloops.gate)={seed_gate} v(vref)={seed_vref} v(xdut.xloops.sense)={seed_sense}
-+ v(xdut.xloops.e1)={seed_e1} v(xdut.xloops.e2)={seed_e2} v(xdut.xloops.tail)={seed_tail} v(xdut.xloops.rtop)={seed_rtop}
-
 * VREF moves linearly with the ladder, so the sweeps at codes 0 and 255 span every K.
 * Every temperature is its own operating point, seeded from its neighbour on the way out from 27 C.
-* A DC sweep over temperature restarts each point from the fixed node sets above, and at fs, 3.6 V
+* A DC sweep over temperature restarts each point from the fixed node sets of drive.spice, and at fs, 3.6 V
 * that start reached a railed solution from 71 C while the circuit was live. Old plots are
 * destroyed because every one kept slows the next reset down.
 .control

@@ -16,27 +16,18 @@ NODES = " ".join(live.node_names(LOOPS).values())
 # the reading is taken at code 128 and the trimmed part is aimed at 1.200 V, so both windows sit there
 TARGET_V = 1.200
 
-# node sets of the guided start in benches/drive.spice, by the name of their seed
+# nodes of the guided start, by the name of their seed; benches/drive.spice holds each guide_NAME value
+# and the node set v(NODE) = {seed_NAME}, which a sweep's control lines refresh from each point
 GUIDES = {
-    "pg": ("xdut.pg", "{vdd-1.2}"),
-    "gate": (f"{LOOPS}.gate", "2.3"),
-    "vref": ("vref", "1.2"),
-    "sense": (f"{LOOPS}.sense", "{vdd}"),
-    "e1": (f"{LOOPS}.e1", "1.3"),
-    "e2": (f"{LOOPS}.e2", "1.3"),
-    "tail": (f"{LOOPS}.tail", "{vdd-0.6}"),
-    "rtop": (f"{LOOPS}.rtop", "1.15"),
+    "pg": "xdut.pg",
+    "gate": f"{LOOPS}.gate",
+    "vref": "vref",
+    "sense": f"{LOOPS}.sense",
+    "e1": f"{LOOPS}.e1",
+    "e2": f"{LOOPS}.e2",
+    "tail": f"{LOOPS}.tail",
+    "rtop": f"{LOOPS}.rtop",
 }
-
-
-def seed_cards():
-    """Node sets that start as drive.spice's and that the control section can refresh; they follow
-    drive.spice in a deck, so they replace its own."""
-    return "\n".join([
-        ".param " + " ".join(f"guide_{name}={value}" for name, (_, value) in GUIDES.items()),
-        ".param " + " ".join(f"seed_{name}={{guide_{name}}}" for name in GUIDES),
-        ".nodeset " + " ".join(f"v({node})={{seed_{name}}}" for name, (node, _) in GUIDES.items()),
-    ])
 
 
 def seeded_sweep(temps, start_c, write_start, write_point, neighbour=True):
@@ -47,7 +38,7 @@ def seeded_sweep(temps, start_c, write_start, write_point, neighbour=True):
     the fixed node sets."""
     guide = ["foreach node " + " ".join(GUIDES), "alterparam seed_$node = {guide_$node}", "end", "reset"]
     refresh = []
-    for name, (node, _) in GUIDES.items():
+    for name, node in GUIDES.items():
         refresh += [f"let seed = v({node})", f"alterparam seed_{name} = $&seed"]
     above = [temp for temp in temps if temp > start_c]
     below = [temp for temp in reversed(temps) if temp < start_c]
@@ -107,7 +98,6 @@ def deck(title, body, code, env):
         title,
         spice.netlist_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]),
         spice.bench_text("benches/drive.spice"),
-        seed_cards(),
         # the tight tolerances of drive.spice need more Newton steps than the default 100 at some points
         ".option itl1=500",
         ".control",

@@ -19,27 +19,23 @@ def cards(text, keyword):
     return found
 
 
-def test_guides_are_the_node_sets_of_drive():
-    drive = cards((ROOT / "benches" / "drive.spice").read_text(), ".nodeset")
-    assert drive == {f"v({node})": value for node, value in reference.GUIDES.values()}
+def test_drive_seeds_every_guided_node():
+    drive = (ROOT / "benches" / "drive.spice").read_text()
+    params = cards(drive, ".param")
+    assert {name for name in params if name.startswith("guide_")} == {f"guide_{name}" for name in reference.GUIDES}
+    assert all(params[f"seed_{name}"] == f"{{guide_{name}}}" for name in reference.GUIDES)
+    nodesets = cards(drive, ".nodeset")
+    assert nodesets == {f"v({node})": f"{{seed_{name}}}" for name, node in reference.GUIDES.items()}
 
 
-def test_core_deck_starts_from_the_same_guides():
-    deck = (ROOT / "benches" / "core.sp").read_text()
-    params = cards(deck, ".param")
-    assert {name: params[f"guide_{name}"] for name in reference.GUIDES} == {
-        name: value for name, (_, value) in reference.GUIDES.items()}
-    nodesets = cards(deck, ".nodeset")
-    assert nodesets == {f"v({node})": f"{{seed_{name}}}" for name, (node, _) in reference.GUIDES.items()}
-    assert "dc temp" not in deck
-
-
-def test_seed_cards_follow_the_guides():
-    text = reference.seed_cards()
-    params = cards(text, ".param")
-    for name, (node, value) in reference.GUIDES.items():
-        assert params[f"guide_{name}"] == value and params[f"seed_{name}"] == f"{{guide_{name}}}"
-        assert cards(text, ".nodeset")[f"v({node})"] == f"{{seed_{name}}}"
+def test_core_deck_and_trim_deck_start_from_drive():
+    core = (ROOT / "benches" / "core.sp").read_text()
+    assert ".include benches/drive.spice" in core
+    assert not cards(core, ".nodeset") and not cards(core, ".param")
+    assert "dc temp" not in core
+    # the core deck starts each leg from every guide
+    legs = [line.split()[2:] for line in core.splitlines() if line.strip().startswith("foreach node ")]
+    assert set(legs[0]) == set(reference.GUIDES)
 
 
 def test_seeded_sweep_visits_every_temperature_once_from_the_start():
