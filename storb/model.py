@@ -439,9 +439,9 @@ def _leak_agreement(temps, measured, count, unit_coefficients, floor=50e-12):
 
 
 # largest residual of each fit, in the unit of its points or as a fraction of the fitted value.
-# Healthy fits leave a third of a bound or less at tt, ss_cold and ff_hot, except Q2's VEB, whose current
-# rx no longer keeps in step with the drive (16 uV of 40), while a point taken from a failed operating
-# point sat 1.46 mV off. Where a term reaches VREF, its bound is worth at most 0.5 mV of the model's
+# Healthy fits leave a third of a bound or less: Q2's VEB 6 to 9 uV of 40 at the sign-off corners and
+# crossings of make corners, 16 uV with rx across Q2, whose current rx no longer keeps in step with the
+# drive, while a point taken from a failed operating point sat 1.46 mV off. Where a term reaches VREF, its bound is worth at most 0.5 mV of the model's
 # 1.5 mV (40 uV of VEB1, VEB2 or offset is 0.50 mV through K, 1e-3 of E1 gain 0.46 mV).
 # Base current and leakage are fitted in logarithms, and their bounds catch gross failures only, as
 # does the tail's, whose gain moves only the pair's bias and leaves its cubic by 9e-4 at sf_cold.
