@@ -180,3 +180,7 @@ The model now carries rx, Ix = VEB2(T, IE2)/Rx with IE2 = IE - Ix solved togethe
 ## A small agreement read as a unit slip
 
 The load bench's agreement is a few tens of µV at tt, and sign-off took a worst value that far below the 1.5 mV limit for one printed in volts, so the bench alone at tt gave no figure. The bench lists the figure as printed, and fails instead if any reading equals the model's value exactly.
+
+## make mc stopped on a missed row
+
+Once the corrected-TC rows were in `signoff/storb.toml`, `make mc SEEDS=40` of 2026-12-25 printed every seed's figures and still failed. Cause: `signoff sim` exits 1 when a row is missed, and `tools/mc_summary.py` took any nonzero status for a run without figures. Fix: a nonzero status counts only when a bench was not measured or the run did not finish, as `make sim` already judges it (`tests/test_mc_summary.py`). The summary of that run was taken again with `--reuse` and is the README's Mismatch table.
