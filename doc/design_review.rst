@@ -1,7 +1,7 @@
 STORB design review
 ===================
 
-The plan was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review found R1 to R8, the second C1 to C4. The first cut was then reviewed as netlists, benches and waveforms, at crossings of the corners and over mismatch seeds that CI does not use, which found D1 to D11. The signed-off design was reviewed the same way and from a clean clone, which found D12 to D25, and the plan's second stage was reviewed by hand, which found S1 to S5. The table keeps each failing case with its severity, the fix or the reason for none, the run that covers it and its result so far. The results of R1 to C4 are the first cut's, on schematics with junction areas and estimated wire loads. The results of D1 to D11 come from the runs of 2026-12-25, with ``storb_core`` extracted from its layout. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C). Runs named ``signoff run`` are ``signoff run signoff/storb.toml``; runs named ``signoff sim`` are single benches at the corners given.
+The plan was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review found R1 to R8, the second C1 to C4. The first cut was then reviewed as netlists, benches and waveforms, at crossings of the corners and over mismatch seeds that CI does not use, which found D1 to D11. The signed-off design was reviewed the same way and from a clean clone, which found D12 to D26, and the plan's second stage was reviewed by hand, which found S1 to S5. The table keeps each failing case with its severity, the fix or the reason for none, the run that covers it and its result so far. The results of R1 to C4 are the first cut's, on schematics with junction areas and estimated wire loads. The results of D1 to D11 come from the runs of 2026-12-25, with ``storb_core`` extracted from its layout. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C). Runs named ``signoff run`` are ``signoff run signoff/storb.toml``; runs named ``signoff sim`` are single benches at the corners given.
 
 .. list-table::
    :header-rows: 1
@@ -235,6 +235,12 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
      - Measured, the amplifier's offset is 1.19 mV at 27 C (0.89 to 1.84 mV over temperature) at every corner and does not follow the skew; the slope comes from the PNPs' beta, which the kit moves with the MOS corner, against a base-current compensation set at one beta. The core bench prints the offset (amp_offset_mv, row amp_offset at most 0.3 mV). Three attempts to remove it failed on stability or start-up and are listed with the row.
      - ``core`` at every corner and crossing (``signoff run``, ``make corners``)
      - Open. Offset 1.19, 1.16 and 1.23 mV at 27 C and 1.76, 1.70 and 1.83 mV at its worst temperature at tt, ss_cold and ff_hot, 1.70 to 1.82 mV at the crossings (``make corners`` of 2026-12-25); ``amp_offset`` is in ``signoff/pending`` with three attempts.
+   * - D26
+     - Code-step rows hold only for the bench's early 128-to-127 step. A large step after the drivers settle fails 80 mV. Start-up rows omit the time's origin.
+     - misleads users
+     - Rows name the conditions, and the application note warns.
+     - none
+     - Done.
    * - S1
      - The n-well share of R2 was sized from TC1 alone; with TC2 it is worse than no correction.
      - blocks the TC targets

@@ -19,6 +19,9 @@ CORNER_WORDS = {
 }
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 
+# conditions of the startup bench's code step
+BENCH_STEP = "code step 128 to 127, 19 µs after the end of the ramp, drivers' supply still rising"
+
 # rows of the datasheet: (label, config, row, unit scale, digits); the order is the table's
 ROWS = (
     ("VREF, code 128, untrimmed", "storb", "vref_function", 1, 4),
@@ -30,10 +33,10 @@ ROWS = (
     ("PSRR at 10 Hz", "storb", "psrr_10hz", 1, 1),
     ("PSRR at 100 kHz", "storb", "psrr_100khz", 1, 1),
     ("PSRR at 100 kHz, core alone", "storb_core", "psrr_100khz_extracted", 1, 1),
-    ("start-up, 10 µs VDDA ramp, to 1%", "storb", "startup_time", 1, 1),
+    ("start-up to 1%, from the end of the 10 µs VDDA ramp", "storb", "startup_time", 1, 1),
     ("start-up, VDDD 4 µs late", "storb", "startup_vddd_late", 1, 1),
-    ("dip after a code step", "storb", "code_step_dip", 1, 1),
-    ("rise after a code step", "storb", "code_step_rise", 1, 1),
+    (f"dip after a {BENCH_STEP}", "storb", "code_step_dip", 1, 1),
+    (f"rise after a {BENCH_STEP}", "storb", "code_step_rise", 1, 1),
     ("settling after a code step, to 1%", "storb", "code_step_settling", 1, 1),
     ("phase margin, local loop", "storb", "pm_local", 1, 1),
     ("phase margin, global loop", "storb", "pm_global", 1, 1),

@@ -108,10 +108,10 @@ The figures below come from the `signoff run signoff/storb.toml` of `.ci/run` on
 | line regulation 3.0 to 3.6 V | ≤ 1.2 mV | 0.082 mV | 0.050 mV | 0.130 mV | line |
 | PSRR at 10 Hz, extracted core | ≥ 54 dB | 77.8 dB | 72.3 dB | 76.2 dB | psrr |
 | PSRR at 100 kHz, extracted core | ≥ 36 dB | 46.3 dB | 46.1 dB | 47.5 dB | psrr |
-| start-up after a 10 µs ramp | ≤ 20 µs to 1% | 11.4 µs | 15.4 µs | 7.9 µs | startup |
+| start-up, from the end of the 10 µs VDDA ramp | ≤ 20 µs to 1% | 11.4 µs | 15.4 µs | 7.9 µs | startup |
 | start-up with VDDD 4 µs late | ≤ 20 µs | 7.3 µs | 10.8 µs | 3.0 µs | startup |
-| code step 128 to 127, dip | ≤ 80 mV | 52.2 mV | 31.5 mV | 61.5 mV | startup |
-| code step 128 to 127, rise | ≤ 80 mV | 30.8 mV | 38.2 mV | 4.0 mV | startup |
+| code step 128 to 127, 19 µs after the end of the ramp, drivers' supply still rising, dip | ≤ 80 mV | 52.2 mV | 31.5 mV | 61.5 mV | startup |
+| code step 128 to 127, 19 µs after the end of the ramp, drivers' supply still rising, rise | ≤ 80 mV | 30.8 mV | 38.2 mV | 4.0 mV | startup |
 | code step 128 to 127, settling | ≤ 20 µs | 3.5 µs | 4.8 µs | 0.3 µs | startup |
 | phase margin, local loop | ≥ 45° | 72.6° | 75.1° | 70.7° | stab |
 | phase margin, global loop | ≥ 45° | 51.5° | 52.5° | 50.2° | stab |

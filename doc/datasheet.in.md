@@ -83,7 +83,7 @@ Tester flow:
 
 ## Application notes
 
-A new code moves every switch of the ladder. VREF dips and recovers within the code-step figures of the table above, so the ADC must not convert within 20 µs of a LATCH edge. After every power-up the register is reset to 128 and then loaded with the trimmed code, so this step follows the start-up.
+A new code moves every switch of the ladder, and VREF dips before it recovers. A code loaded once the drivers' supply has settled dips further than the table's step, and a large code change, such as 255 to 0, moves VREF by more than 80 mV before it settles, failing the table's figure. The ADC must not convert within 20 µs of a LATCH edge. After every power-up the register is reset to 128 and then loaded with the trimmed code, so this step follows the start-up.
 
 VDDA and VDDD may come in either order. With VDDD late the trim inputs sit at 0 V (code 0) until it arrives, and VREF settles within the start-up figure after VDDD rises. RST_N must be held low until VDDD is valid, because the register's state is unknown before.
 

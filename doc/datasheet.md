@@ -54,10 +54,10 @@ Min and max are taken over the sign-off corners tt (tt, 3.3 V, 27 C); ss_cold (s
 | PSRR at 10 Hz | ≥ 54 | 72.3 | 77.8 | 77.8 | dB | A |
 | PSRR at 100 kHz | ≥ 36 | 46.1 | 46.3 | 47.5 | dB | A |
 | PSRR at 100 kHz, core alone | ≥ 36 | 46.1 | 46.3 | 47.5 | dB | B |
-| start-up, 10 µs VDDA ramp, to 1% | ≤ 20 | 7.9 | 11.4 | 15.4 | us | A |
+| start-up to 1%, from the end of the 10 µs VDDA ramp | ≤ 20 | 7.9 | 11.4 | 15.4 | us | A |
 | start-up, VDDD 4 µs late | ≤ 20 | 3.0 | 7.3 | 10.8 | us | A |
-| dip after a code step | ≤ 80 | 31.5 | 52.2 | 61.5 | mV | A |
-| rise after a code step | ≤ 80 | 4.0 | 30.8 | 38.2 | mV | A |
+| dip after a code step 128 to 127, 19 µs after the end of the ramp, drivers' supply still rising | ≤ 80 | 31.5 | 52.2 | 61.5 | mV | A |
+| rise after a code step 128 to 127, 19 µs after the end of the ramp, drivers' supply still rising | ≤ 80 | 4.0 | 30.8 | 38.2 | mV | A |
 | settling after a code step, to 1% | ≤ 20 | 0.3 | 3.5 | 4.8 | us | A |
 | phase margin, local loop | ≥ 45 | 70.7 | 72.6 | 75.1 | deg | A |
 | phase margin, global loop | ≥ 45 | 50.2 | 51.5 | 52.5 | deg | A |
@@ -141,7 +141,7 @@ The model bench's fit at each corner, trimmed by the procedure over 1000 offsets
 
 ## Application notes
 
-A new code moves every switch of the ladder. VREF dips and recovers within the code-step figures of the table above, so the ADC must not convert within 20 µs of a LATCH edge. After every power-up the register is reset to 128 and then loaded with the trimmed code, so this step follows the start-up.
+A new code moves every switch of the ladder, and VREF dips before it recovers. A code loaded once the drivers' supply has settled dips further than the table's step, and a large code change, such as 255 to 0, moves VREF by more than 80 mV before it settles, failing the table's figure. The ADC must not convert within 20 µs of a LATCH edge. After every power-up the register is reset to 128 and then loaded with the trimmed code, so this step follows the start-up.
 
 VDDA and VDDD may come in either order. With VDDD late the trim inputs sit at 0 V (code 0) until it arrives, and VREF settles within the start-up figure after VDDD rises. RST_N must be held low until VDDD is valid, because the register's state is unknown before.
 
